@@ -1,0 +1,31 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 -100 0 0 {name=p1 lab=A}
+C {ipin.sym} -200 -60 0 0 {name=p2 lab=B}
+C {opin.sym} 200 -100 0 0 {name=p3 lab=Y}
+C {iopin.sym} 200 -60 0 0 {name=p4 lab=VDD}
+C {iopin.sym} 200 -20 0 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=\{wp\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=stack}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M2 l=0.13u w=\{wp\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l5 lab=stack}
+C {lab_pin.sym} -20 100 0 0 {name=l6 lab=B}
+C {lab_pin.sym} 20 130 0 1 {name=l7 lab=Y}
+C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.13u w=\{wn\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l9 lab=Y}
+C {lab_pin.sym} -20 200 0 0 {name=l10 lab=A}
+C {lab_pin.sym} 20 230 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 200 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M4 l=0.13u w=\{wn\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 170 0 1 {name=l13 lab=Y}
+C {lab_pin.sym} 130 200 0 0 {name=l14 lab=B}
+C {lab_pin.sym} 170 230 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 170 200 0 1 {name=l16 lab=VSS}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the regular SPICE levels above the leaf cells: spice/column.spice and spice/linebuf.spice."""
+"""Type out the regular SPICE levels above the leaf cells, and the array start state of the testbenches."""
 
 from pathlib import Path
 
@@ -70,7 +70,20 @@ def linebuf():
     return "\n".join(lines + [".ends", ""])
 
 
+def checkerboard():
+    """Set state of the array for the testbenches: even words 0x5555, odd words 0xaaaa, rails in retention."""
+    lines = [HEADER.replace("* ", "* checkerboard start state; ", 1)]
+    for row in range(WORDS):
+        word = 0x5555 if row % 2 == 0 else 0xAAAA
+        for bit in range(BITS):
+            high = word >> bit & 1
+            cell = f"xdut.xcolumn{bit}.xcell{row}"
+            lines.append(f".ic v({cell}.q)={'{vret}' if high else 0} v({cell}.qb)={0 if high else '{vret}'}")
+    return "\n".join(lines + [""])
+
+
 if __name__ == "__main__":
     folder = Path(__file__).resolve().parent.parent / "spice"
     (folder / "column.spice").write_text(column())
     (folder / "linebuf.spice").write_text(linebuf())
+    (folder.parent / "benches" / "checkerboard.ic").write_text(checkerboard())

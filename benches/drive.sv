@@ -89,3 +89,29 @@ module power_drive (output wire [24:0] pins, output wire [15:0] word_out);
     cycle(0, 0, 0, 16'h5555);
   end
 endmodule
+
+module leak_drive (output wire [24:0] pins, output wire [15:0] word_out);
+  localparam int PERIOD = 10000;
+  `include "drive_cycle.svh"
+
+  // mark spans each window that the testbench averages over, with the clock stopped
+  task automatic average(input int picoseconds);
+    mark = 1;
+    #(picoseconds) mark = 0;
+  endtask
+
+  initial begin
+    repeat (2) cycle(0, 0, 0, 0);
+
+    // active idle: one access in each segment, then the counters freeze with the clock
+    sleep = 0;
+    for (int segment = 0; segment < 4; segment++)
+      cycle(1, 0, 4 * segment, 0);
+    #20000 average(40000);
+
+    // retention: the clock stops right after an access with SLEEP high
+    sleep = 1;
+    cycle(1, 0, 0, 0);
+    #60000 average(40000);
+  end
+endmodule

@@ -1,0 +1,112 @@
+linebuf leak: cell-supply current with all four segments awake and in retention, clock stopped
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../build/netlist/bitcell.spice
+.include ../build/netlist/hdr_slice.spice
+.include ../build/netlist/precharge.spice
+.include ../build/netlist/sense_amp.spice
+.include ../build/netlist/write_driver.spice
+.include ../build/netlist/dout.spice
+.include ../build/netlist/predec.spice
+.include ../build/netlist/wl_driver.spice
+.include ../build/netlist/segctl.spice
+.include ../build/netlist/ctrl.spice
+.include ../spice/column.spice
+.include ../spice/linebuf.spice
+.include pins.spice
+.include checkerboard.ic
+
+.param vdd=1.2 vret=0.65
+.option method=gear reltol=1e-4
+
+* supplies
+vdd VDD 0 {vdd}
+vdda VDDA 0 {vdd}
+vret VRET 0 {vret}
+vbench VBENCH 0 {vdd}
+
+* stimulus
+.model drive d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/leak_drive.vvp"] delay=1p
+adrive null [clk_d ce_d we_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d
++ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d sleep_d mark_d
++ w15_d w14_d w13_d w12_d w11_d w10_d w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] drive
+xpins clk_d ce_d we_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d
++ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d sleep_d
++ CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SLEEP VBENCH 0 macro_pins
+aexpected [mark_d w15_d w14_d w13_d w12_d w11_d w10_d w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d]
++ [mark w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] pin_bridge
+
+* macro, 10 fF on each output
+xdut CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
++ Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 SLEEP VDD VDDA VRET 0 linebuf
+cq15 Q15 0 10f
+cq14 Q14 0 10f
+cq13 Q13 0 10f
+cq12 Q12 0 10f
+cq11 Q11 0 10f
+cq10 Q10 0 10f
+cq9 Q9 0 10f
+cq8 Q8 0 10f
+cq7 Q7 0 10f
+cq6 Q6 0 10f
+cq5 Q5 0 10f
+cq4 Q4 0 10f
+cq3 Q3 0 10f
+cq2 Q2 0 10f
+cq1 Q1 0 10f
+cq0 Q0 0 10f
+
+.control
+save v(mark) v(VRET) v(xdut.VVDD3) v(xdut.VVDD2) v(xdut.VVDD1) v(xdut.VVDD0) i(vdd) i(vdda) i(vret)
+tran 10p 235n
+
+meas tran active_start when v(mark)=0.5 rise=1
+meas tran active_stop when v(mark)=0.5 fall=1
+meas tran retention_start when v(mark)=0.5 rise=2
+meas tran retention_stop when v(mark)=0.5 fall=2
+
+* supply currents, positive when the pin sources current
+let source_vdd = -i(vdd)
+let source_vdda = -i(vdda)
+let source_vret = -i(vret)
+meas tran vdd_active avg source_vdd from=$&active_start to=$&active_stop
+meas tran vdda_active avg source_vdda from=$&active_start to=$&active_stop
+meas tran vret_active avg source_vret from=$&active_start to=$&active_stop
+meas tran vdd_retention avg source_vdd from=$&retention_start to=$&retention_stop
+meas tran vdda_retention avg source_vdda from=$&retention_start to=$&retention_stop
+meas tran vret_retention avg source_vret from=$&retention_start to=$&retention_stop
+
+* a VRET pin that sinks current earns no credit
+let active = vdda_active + (vret_active + abs(vret_active)) / 2
+let retention = vdda_retention + (vret_retention + abs(vret_retention)) / 2
+let ratio = 100 * retention / active
+
+let offset3 = abs(v(xdut.VVDD3) - v(VRET))
+let offset2 = abs(v(xdut.VVDD2) - v(VRET))
+let offset1 = abs(v(xdut.VVDD1) - v(VRET))
+let offset0 = abs(v(xdut.VVDD0) - v(VRET))
+meas tran rail3 max offset3 from=$&retention_start to=$&retention_stop
+meas tran rail2 max offset2 from=$&retention_start to=$&retention_stop
+meas tran rail1 max offset1 from=$&retention_start to=$&retention_stop
+meas tran rail0 max offset0 from=$&retention_start to=$&retention_stop
+let rail = 1000 * vecmax(vecmax(rail3, rail2), vecmax(rail1, rail0))
+
+let ua = 1e6
+echo "ratio_pct = $&ratio"
+echo "active_ua = $&active"
+echo "retention_ua = $&retention"
+let print_vdd_active = vdd_active * ua
+let print_vdda_active = vdda_active * ua
+let print_vret_active = vret_active * ua
+let print_vdd_retention = vdd_retention * ua
+let print_vdda_retention = vdda_retention * ua
+let print_vret_retention = vret_retention * ua
+echo "vdd_active_ua = $&print_vdd_active"
+echo "vdda_active_ua = $&print_vdda_active"
+echo "vret_active_ua = $&print_vret_active"
+echo "vdd_retention_ua = $&print_vdd_retention"
+echo "vdda_retention_ua = $&print_vdda_retention"
+echo "vret_retention_ua = $&print_vret_retention"
+echo "rail_offset_mv = $&rail"
+.endc
+.end

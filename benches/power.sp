@@ -1,0 +1,79 @@
+linebuf power: 100 MHz, each word written and read back, data alternating, 10 fF on each output
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../build/netlist/bitcell.spice
+.include ../build/netlist/hdr_slice.spice
+.include ../build/netlist/precharge.spice
+.include ../build/netlist/sense_amp.spice
+.include ../build/netlist/write_driver.spice
+.include ../build/netlist/dout.spice
+.include ../build/netlist/predec.spice
+.include ../build/netlist/wl_driver.spice
+.include ../build/netlist/segctl.spice
+.include ../build/netlist/ctrl.spice
+.include ../spice/column.spice
+.include ../spice/linebuf.spice
+.include pins.spice
+.include checkerboard.ic
+
+.param vdd=1.2 vret=0.65
+.option method=gear reltol=1e-4
+
+* supplies
+vdd VDD 0 {vdd}
+vdda VDDA 0 {vdd}
+vret VRET 0 {vret}
+vbench VBENCH 0 {vdd}
+
+* stimulus
+.model drive d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/power_drive.vvp"] delay=1p
+adrive null [clk_d ce_d we_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d
++ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d sleep_d mark_d
++ w15_d w14_d w13_d w12_d w11_d w10_d w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] drive
+xpins clk_d ce_d we_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d
++ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d sleep_d
++ CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SLEEP VBENCH 0 macro_pins
+aexpected [mark_d w15_d w14_d w13_d w12_d w11_d w10_d w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d]
++ [mark w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] pin_bridge
+
+* macro, 10 fF on each output
+xdut CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
++ Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 SLEEP VDD VDDA VRET 0 linebuf
+cq15 Q15 0 10f
+cq14 Q14 0 10f
+cq13 Q13 0 10f
+cq12 Q12 0 10f
+cq11 Q11 0 10f
+cq10 Q10 0 10f
+cq9 Q9 0 10f
+cq8 Q8 0 10f
+cq7 Q7 0 10f
+cq6 Q6 0 10f
+cq5 Q5 0 10f
+cq4 Q4 0 10f
+cq3 Q3 0 10f
+cq2 Q2 0 10f
+cq1 Q1 0 10f
+cq0 Q0 0 10f
+
+.control
+save v(mark) v(VDD) v(VDDA) v(VRET) i(vdd) i(vdda) i(vret)
+tran 10p 370n
+
+meas tran window_start when v(mark)=0.5 rise=1
+meas tran window_stop when v(mark)=0.5 fall=1
+
+let supply_vdd = -v(VDD) * i(vdd)
+let supply_vdda = -v(VDDA) * i(vdda)
+let supply_vret = -v(VRET) * i(vret)
+meas tran power_vdd avg supply_vdd from=$&window_start to=$&window_stop
+meas tran power_vdda avg supply_vdda from=$&window_start to=$&window_stop
+meas tran power_vret avg supply_vret from=$&window_start to=$&window_stop
+
+* power that VRET sinks is not counted as a credit
+let total = 1000 * (power_vdd + power_vdda + (power_vret + abs(power_vret)) / 2)
+let window = 1e9 * (window_stop - window_start)
+echo "power_mw = $&total"
+echo "window_ns = $&window"
+.endc
+.end

@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/rtl/keepalive_cosim.vvp
-DRIVES := $(foreach bench,pattern access leak power,build/rtl/$(bench)_drive.vvp)
+DRIVES := $(foreach bench,pattern access leak power second_edge,build/rtl/$(bench)_drive.vvp)
 
 .PHONY: all netlists rtl test pattern clean
 

@@ -115,3 +115,37 @@ module leak_drive (output wire [24:0] pins, output wire [15:0] word_out);
     #60000 average(40000);
   end
 endmodule
+
+module second_edge_drive (output wire [24:0] pins, output wire [15:0] word_out);
+  localparam int PERIOD = 5000;
+  localparam int RUNT_LOW = 400, RUNT_RISE = 800, INPUT_CHANGE = 700;
+  `include "drive_cycle.svh"
+
+  // a second rising edge 0.8 ns after the first, carrying another address and data
+  task automatic runt(input logic write, input int first, second, input logic [15:0] first_data, second_data);
+    ce = 1;
+    we = write;
+    a = first;
+    d = first_data;
+    mark = 0;
+    #(PERIOD / 2) clk = 1;
+    #(RUNT_LOW) clk = 0;
+    #(INPUT_CHANGE - RUNT_LOW) a = second;
+    d = second_data;
+    #(RUNT_RISE - INPUT_CHANGE) clk = 1;
+    #(PERIOD / 2 - RUNT_RISE) clk = 0;
+  endtask
+
+  initial begin
+    repeat (2) cycle(0, 0, 0, 0);
+    sleep = 0;
+    cycle(1, 0, 6, 0);
+    runt(1, 2, 6, 16'hffff, 16'h0000);
+    runt(0, 9, 12, 0, 0);
+    cycle(0, 0, 0, 0, 1, 16'haaaa);
+    cycle(1, 0, 2, 0, 1, 16'hffff);
+    cycle(1, 0, 6, 0, 1, 16'h5555);
+    cycle(1, 0, 12, 0, 1, 16'h5555);
+    repeat (2) cycle(0, 0, 0, 0);
+  end
+endmodule

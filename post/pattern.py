@@ -46,7 +46,7 @@ def compare(waves, vdd):
 
 
 def retention_hold(waves, vdd, vret):
-    """Shortest time, over the SLEEP pulses, that all four rails sat in retention before SLEEP fell."""
+    """Shortest time, over the SLEEP pulses, that all four rails sat in retention before SLEEP fell (None without one)."""
     half = vdd / 2
     rises = waves.crossings("sleep", half)
     falls = waves.crossings("sleep", half, rising=False)
@@ -67,9 +67,7 @@ def retention_hold(waves, vdd, vret):
         broken = np.nonzero(~retained)[0]
         start = times[broken[-1] + 1] if len(broken) else times[0]
         held.append(later[0] - start)
-    if not held:
-        raise WaveError("SLEEP never rises in the run")
-    return min(held)
+    return min(held) if held else None
 
 
 def main(argv=None):
@@ -77,9 +75,10 @@ def main(argv=None):
     parser.add_argument("file", nargs="?", help="wrdata output of benches/pattern.sp")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--vret", type=float)
+    parser.add_argument("--name", default="pattern.txt", help="file name in the run folder under signoff")
     args = parser.parse_args(argv)
     try:
-        waves = Waves(data_file(args.file, "pattern.txt"), NAMES)
+        waves = Waves(data_file(args.file, args.name), NAMES)
         vdd, vret = supply("vdd", args.vdd), supply("vret", args.vret)
         reads, errors, toggles, margin = compare(waves, vdd)
         hold = retention_hold(waves, vdd, vret)
@@ -91,7 +90,8 @@ def main(argv=None):
     print(f"bit_errors = {errors}")
     print(f"toggles_min = {toggles}")
     print(f"strobe_margin_mv = {1000 * margin:.1f}")
-    print(f"retention_hold_ns = {1e9 * hold:.2f}")
+    if hold is not None:
+        print(f"retention_hold_ns = {1e9 * hold:.2f}")
     return 0
 
 

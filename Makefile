@@ -8,7 +8,6 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/rtl/keepalive_cosim.vvp
-DRIVES := $(foreach bench,pattern access leak power second_edge,build/rtl/$(bench)_drive.vvp)
 
 .PHONY: all netlists rtl test pattern clean
 
@@ -16,7 +15,7 @@ all: netlists rtl
 
 netlists: $(NETLISTS)
 
-rtl: $(COSIM) $(DRIVES)
+rtl: $(COSIM)
 
 # xschem needs a writable ~/.xschem, and runs started together can drop the netlist
 # unless undo is kept in memory
@@ -29,10 +28,6 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/gates/*)
 $(COSIM): rtl/keepalive.sv rtl/keepalive_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
-
-build/rtl/%_drive.vvp: benches/drive.sv benches/drive_cycle.svh
-	@mkdir -p build/rtl
-	iverilog -g2012 -I benches -s $*_drive -o $@ $<
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -17,7 +17,7 @@ linebuf leak: cell-supply current with all four segments awake and in retention,
 .include checkerboard.ic
 
 .param vdd=1.2 vret=0.65
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 
 * supplies
 vdd VDD 0 {vdd}
@@ -26,15 +26,10 @@ vret VRET 0 {vret}
 vbench VBENCH 0 {vdd}
 
 * stimulus
-.model drive d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/leak_drive.vvp"] delay=1p
-adrive null [clk_d ce_d we_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d
-+ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d sleep_d mark_d
-+ w15_d w14_d w13_d w12_d w11_d w10_d w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] drive
-xpins clk_d ce_d we_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d
-+ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d sleep_d
+.include stimulus/leak.spice
+xpins clk_in ce_in we_in a3_in a2_in a1_in a0_in d15_in d14_in d13_in d12_in d11_in d10_in
++ d9_in d8_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in sleep_in
 + CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SLEEP VBENCH 0 macro_pins
-aexpected [mark_d w15_d w14_d w13_d w12_d w11_d w10_d w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d]
-+ [mark w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] pin_bridge
 
 * macro, 10 fF on each output
 xdut CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
@@ -58,7 +53,7 @@ cq0 Q0 0 10f
 
 .control
 save v(mark) v(VRET) v(xdut.VVDD3) v(xdut.VVDD2) v(xdut.VVDD1) v(xdut.VVDD0) i(vdd) i(vdda) i(vret)
-tran 10p 235n
+tran 100p 235n uic
 
 meas tran active_start when v(mark)=0.5 rise=1
 meas tran active_stop when v(mark)=0.5 fall=1

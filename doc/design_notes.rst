@@ -1,0 +1,348 @@
+bitcell and hdr_slice
+=====================
+
+The bitcell is a symmetric 6T cell whose pull-ups have their n-well on VDDA while
+their sources sit on the segment rail VVDD, so in retention the pull-ups see a body
+bias of VDDA minus VRET. The pass gates are long and narrow to hold the read margin
+when a read meets a rail that is still rising. Each column holds one hdr_slice per
+segment, and the 16 slices of a segment form its header.
+
+========================  ===========  ==============================================
+Device                    W/L (um)     Reason
+========================  ===========  ==============================================
+MPUL, MPUR (pull-up)      0.15/0.13    minimum, so the write wins through the pass gate
+MPDL, MPDR (pull-down)    0.30/0.13    read ratio against the pass gate
+MPGL, MPGR (pass gate)    0.15/0.40    weak enough for the read SNM at a 90 % rail
+MHDR (header slice)       0.15/0.13    meets the wake time with the least off current
+========================  ===========  ==============================================
+
+The loads that these cells present to the periphery were taken at tt, 1.2 V, as the
+charge drawn by a 100 ps edge divided by the swing.
+
+============================  ==================================================
+Net                           Load
+============================  ==================================================
+WL                            0.73 fF a cell, 11.6 fF for 16 cells, plus wire
+HDR_B                         0.19 fF a slice, 3.0 fF for 16 slices, plus wire
+BL, BLB                       one pass-gate drain (0.15 um) a cell
+============================  ==================================================
+
+Results
+-------
+
+All figures are from the schematic. The SNM rows come from ``benches/snm_read.sp``
+and ``benches/snm_hold.sp`` with ``post/snm.py``, run by ``signoff sim`` with 100
+mismatch samples a corner. Read SNM is taken at 1.08 V at every corner, and hold SNM
+with the cell rail at 0.65 V and the n-well at the corner's VDDA.
+
+======  ===================  =====================  ===================
+Corner  read SNM (mV)        read SNM, 90 % (mV)    hold SNM (mV)
+        mean / sigma / m-3s  mean / sigma / m-3s    mean / sigma / m-3s
+======  ===================  =====================  ===================
+tt      238.1 / 9.2 / 210.5  165.1 / 9.6 / 136.3    249.6 / 8.4 / 224.4
+ss      242.8 / 9.8 / 213.3  159.9 / 10.3 / 129.1   253.8 / 9.1 / 226.6
+ff      228.3 / 8.5 / 202.9  164.5 / 9.0 / 137.6    245.8 / 7.6 / 222.8
+sf      253.5 / 9.8 / 224.2  177.1 / 10.0 / 147.0   278.9 / 6.4 / 259.8
+fs      218.3 / 8.6 / 192.5  151.1 / 8.9 / 124.6    216.5 / 9.1 / 189.3
+======  ===================  =====================  ===================
+
+Outside the specification's corners, fs at -40 C and 1.08 V is the worst case for the
+read margin at a 90 % rail (30 hand samples with ``.option seed=1`` to 30: mean
+141.2 mV, sigma 11.7 mV, mean minus 3 sigma 106.2 mV).
+
+``benches/cell_leak.sp`` at ff, 85 C and 1.32 V (one cell storing 1, WL low,
+bitlines at VDD) gives the split that sets the retention ratio.
+
+======================================  ===========  ==============
+Current (pA)                            rail 1.32 V  rail 0.65 V
+======================================  ===========  ==============
+MPDL, off pull-down                     524.9        348.7
+MPUR, off pull-up                       704.6        24.9
+MPGR, off pass gate (from BLB)          4780.7       4776.6
+cell supply (VVDD and VDDA)             1294.5       376.5
+header slice, off                                    441.9
+======================================  ===========  ==============
+
+The cell alone keeps 29.1 % of its active-idle current in retention. One slice serves
+four cells, so the headers add 8.5 % and cells and headers together come to 37.6 %.
+The retention switch and the periphery on VDDA come on top of this.
+
+``benches/wake_rail.sp`` wakes one segment of 64 cells (32 of them storing 1) from
+VRET, with HDR_B driven by a two-inverter chain and 32 fF of wire on VVDD.
+
+======  ======  ===========  =====================  ===============
+Corner  Temp    VDD          HDR_B 50 % to VVDD     HDR_B fall,
+                             90 % (ps)              90 to 10 % (ps)
+======  ======  ===========  =====================  ===============
+tt      27 C    1.20 V       153                    58
+ff      85 C    1.32 V       130                    47
+fs      85 C    1.08 V       199                    71
+ss      -40 C   1.08 V       199                    85
+sf      -40 C   1.08 V       137                    74
+======  ======  ===========  =====================  ===============
+
+Every storage pair stays split by more than 99 % of its rail before and after the wake
+at all five.
+
+Design failures
+---------------
+
+**A longer pull-down does not cut leakage.** The first plan was to lengthen the
+pull-down and pass gate to cut the NMOS share of the retention current. The kit's
+sg13_lv NMOS has a strong reverse short-channel effect, and at W = 0.3 um, ff, 85 C
+and 1.32 V its off current rises with L: 0.53 nA at 0.13 um, 0.79 nA at 0.15 um,
+1.77 nA at 0.20 um and 3.72 nA at 0.30 um (DC sweep of one device, schematic). The
+pull-down is therefore kept at L = 0.13 um and at 0.30 um wide.
+
+**A pass gate as strong as the pull-down fails the 90 % rail.** With the pull-down
+and pass gate both at 0.30/0.13, the nominal read SNM at fs, 85 C and 1.08 V was
+157 mV at full rail and 95 mV at a 90 % rail, which cannot reach 100 mV after
+mismatch. Widening the pull-down to 0.5 um brings the 90 % figure to only 139 mV
+and raises the cell's own retention share from 29.1 % to 33.9 %. The fix is a 0.15/0.40 pass gate, which lifts the nominal figures to
+228 mV and 161 mV. A hand transient of one column (16 cells, 12 fF on each bitline,
+schematic) still gives 0.43 V of bitline split 350 ps after the wordline crosses 50 %
+at ss, -40 C and 1.08 V.
+
+**The long pass gate leaks more onto the bitline.** For the same reason as above,
+the off pass gate of the node storing 0 draws 4.78 nA from its bitline at ff, 85 C,
+against 0.53 nA for a 0.15/0.13 device. This is about 1.2 uA from VDD for the array
+in retention. It is outside the cell-supply ratio because the bitlines are on VDD,
+and the 72 nA of 15 unselected cells is small against the read current. No fix is
+made.
+
+**The headers take more than their share of the retention current.** A slice of
+the minimum 0.15/0.13 leaks 442 pA when off at ff, 85 C, which is 8.5 % of the
+active-idle current of its four cells against a planned 6 %. The 16 slices of a
+segment cannot be narrower, and the alternatives are worse. A 0.20/0.15 slice leaks
+520 pA and wakes in 231 ps at fs, 85 C, and a 0.30/0.18 slice leaks 493 pA and wakes
+in 213 ps, against 442 pA and 199 ps. The minimum slice is kept, and cells and
+headers come to 37.6 % of the active-idle current.
+
+**The first SNM script found eyes in a cell without any.** It took the largest gap
+of each sign anywhere along the diagonal, and gave 250 mV for two inverters with a
+gain of 0.5. The eyes are now split at the metastable crossing nearest the diagonal,
+and a cell that has lost a state comes out at zero or below. The case is kept in
+``tests/test_snm.py``.
+
+decode, wordline and segment control
+====================================
+
+The two predecoders, the 16 wordline drivers and the four segment controls are static
+CMOS on sg13_lv devices at L = 0.13 um. ACT enables both predecoders at once. The
+segment select S[s] reaches its segment control two gate delays after ACT, and the
+header gate HDR_B falls three gate delays later, while the row waits for WLEN. The
+keep-alive counters hold a segment awake between accesses and enter each segment
+control through its own input inverter.
+
+Predecoder
+----------
+
+Each output is a NAND3 of EN and the true or complement address bits, followed by an
+inverter, so Y[k] is high only while EN is high. EN is taken into the decode gate as
+its third input, which keeps S two gate delays from ACT, and it is the transistor at the
+top of the stack because it arrives last. The complements are made inside the cell. The
+same cell serves as the segment copy (A1 = a_q3, A0 = a_q2) and the row copy
+(A1 = a_q1, A0 = a_q0).
+
+Wordline driver
+---------------
+
+WL is a NAND3 of S, R and WLEN followed by one inverter. The WLEN transistors are held
+to the 0.6 um gate budget, so the S and R transistors below them are made 2.0 um wide to
+shorten the stack. The inverter drives the 32 pass gates of a row (0.15/0.40 each) and
+8 fF of wire.
+
+Segment control
+---------------
+
+The segment is on when SEL or AWAKE is high. AWAKE passes two inverters and SEL enters
+a NOR2 directly, which gives ON_B. Two NAND2 gates then interlock the retention switch
+and the header:
+
+- RETG = ON_B nand HDR_B_SENSE, which drives the gate of the retention PMOS (source
+  VRET, drain VVDD, bulk VDDA).
+- HDR_B = ON nand RETG, which drives the 16 hdr_slice gates of the segment.
+
+On waking, HDR_B cannot fall before RETG is high. The RETG pull-up is 5.0 um and the ON
+inverter pull-up only 1.0 um, so RETG is close to the rail before ON opens the header
+stack. On sleeping, RETG cannot fall before HDR_B is high. HDR_B_SENSE is HDR_B through
+two inverters, the first with a weak pull-down so that it trips near the top of HDR_B.
+With SEL and AWAKE low the state is forced (HDR_B high, RETG low), so the cell needs no
+reset at power-up.
+
+The retention switch is 1.0/0.13. It brings a 150 fF rail from VDD to within 50 mV of
+VRET in 3.8 ns at ss, -40 C and 1.08 V. When off at ff, 85 C and 1.32 V it leaks 2.6 nA
+from VVDD into VRET (operating point of the device alone, run by hand).
+
+Keep-alive controller
+---------------------
+
+``rtl/keepalive.sv`` holds one counter per segment. At a rising clk with ce high, the
+counter of segment seg reloads to HOLD and the other three count down toward zero.
+Without ce all four count down. awake[s] is high while counter s is not zero and
+sleep is low, so a segment stays awake for exactly HOLD cycles after its last access. sleep clears every
+counter asynchronously. With the clock stopped and sleep low, the counters hold their
+values.
+
+``rtl/keepalive_cosim.sv`` is the wrapper for d_cosim. It has one input vector
+{clk, sleep, ce, seg[1:0]} and one output vector awake[3:0], both listed most
+significant bit first in the deck. An input bit that is not a clean 1 is passed on as 0
+(see the design failures below).
+
+Sizes
+-----
+
+===================================  ============  =============================================
+Devices                              W (um)        Reason
+===================================  ============  =============================================
+predec address inverters             0.8 / 0.4     two NAND3 inputs each
+predec NAND3 stack                   1.5           about 100 ps from ACT to S at tt
+predec NAND3 pull-ups                0.4           they only end the select
+predec output inverter               3.0 / 1.0     one SEL, four wl_driver inputs and 10 fF
+wl_driver WLEN, pull-up and stack    0.6 / 0.6     the WLEN gate budget
+wl_driver S and R in the stack       2.0           shortens the stack below WLEN
+wl_driver S and R pull-ups           0.3           S and R fall only after WLEN
+wl_driver inverter (two fingers)     4.0 / 1.6     32 pass gates and 8 fF
+segctl AWAKE inverters               0.4 / 0.2     the only load on the bridge
+segctl NOR2, SEL pull-down           2.0           carries the wake edge alone
+segctl NOR2, series pull-ups         1.0           act only on sleep
+segctl ON inverter                   1.0 / 0.5     keeps ON behind RETG
+segctl RETG pull-up (ON_B)           5.0           RETG leads ON on waking
+segctl RETG stack                    0.4           a slow fall is harmless
+segctl HDR_B stack                   5.0           header gates and 10 fF of wire
+segctl HDR_B pull-up (ON)            2.0           releases the header on sleep
+segctl HDR_B sense inverters         0.6 / 0.15    trips near the top of HDR_B
+retention switch                     1.0           settles 150 fF in under 4 ns at ss
+===================================  ============  =============================================
+
+The gate load that each input presents is listed below, at L = 0.13 um.
+
+==============================  ==========  ==========
+Input                           NMOS (um)   PMOS (um)
+==============================  ==========  ==========
+predec A1, A0                   3.4         1.6
+predec EN                       6.0         1.6
+wl_driver S, R                  2.0         0.3
+wl_driver WLEN                  0.6         0.6
+segctl SEL                      2.0         1.0
+segctl AWAKE                    0.2         0.4
+==============================  ==========  ==========
+
+ACT therefore carries 12.0 um of NMOS and 3.2 um of PMOS gate for the two predecoders,
+and WLEN carries 9.6 um of each for the 16 wordline drivers. Each S line carries one SEL
+and four wl_driver inputs (10.0 um NMOS, 2.2 um PMOS), and each R line four wl_driver
+inputs (8.0 um NMOS, 1.2 um PMOS).
+
+Results
+-------
+
+All figures are from the schematic. ``benches/decode.sp`` captures address 1001
+(segment 2, row 9) after 0000, raises ACT 50 ps after the address and WLEN 500 ps after
+ACT, and drops ACT after 2 ns. Address, ACT and WLEN come from PWL edges of 30 ps
+through two kit inverters. Every predecoder output carries 10 fF of wire, every row
+its 32 pass gates and 8 fF, and every segment control its 16 hdr_slice cells, 10 fF on
+HDR_B and 150 fF on VVDD. The rails start at VRET. The deck checks that segment 2 is
+held in retention (HDR_B above 90 % and RETG below 10 % of VDD, VVDD within 50 mV of
+VRET) before it measures.
+
+The break-before-make gaps are taken between 90 % points. On waking the gap runs from
+RETG rising through 90 % of VDD to HDR_B falling through 90 %. On sleeping it runs from
+HDR_B rising through 90 % to RETG falling through 90 %.
+
+======  ======  ======  =======  =======  =========  =========  =======  =======
+Corner  Temp    VDD     ACT to   S to     gap on     gap on     WLEN to  WL rise
+                        S (ps)   HDR_B    waking     sleeping   WL (ps)  (ps)
+                                 (ps)     (ps)       (ps)
+======  ======  ======  =======  =======  =========  =========  =======  =======
+tt      27 C    1.20 V  100.0    128.3    28.2       63.8       108.4    69.2
+ss      -40 C   1.08 V  160.6    207.0    54.5       123.6      170.1    92.8
+ff      85 C    1.32 V  72.0     88.6     16.4       41.3       80.6     56.1
+sf      -40 C   1.08 V  127.2    160.8    40.8       98.3       140.8    76.8
+fs      85 C    1.08 V  130.7    163.8    34.5       74.2       139.0    92.0
+ss      85 C    1.08 V  159.9    202.8    47.5       114.8      170.7    101.0
+ff      -40 C   1.32 V  67.2     84.9     17.9       40.0       74.2     49.2
+======  ======  ======  =======  =======  =========  =========  =======  =======
+
+The last two rows are crossings outside the specification's corners, run once by hand.
+At every row an unselected wordline stays below 1.4 mV, an unselected HDR_B stays above
+99.99 % of VDD, and the retention switch returns the rail to within 50 mV of VRET in
+1.9 ns (ff) to 3.8 ns (ss) after RETG falls.
+
+The same deck gives the rail figures below. The header figure uses hdr_slice as drawn
+with a plain 150 fF rail and no cells, so ``benches/wake_rail.sp`` is the better
+measure of it. The hold current is what the retention switch supplies with the rail
+held 50 mV below VRET, against the cell leakage of the segment.
+
+======  ======  ======  ====================  ====================
+Corner  Temp    VDD     HDR_B 50 % to VVDD    hold current at
+                        90 % (ps)             50 mV (uA)
+======  ======  ======  ====================  ====================
+tt      27 C    1.20 V  165.7                 3.39
+ss      -40 C   1.08 V  210.2                 1.18
+ff      85 C    1.32 V  141.9                 5.96
+sf      -40 C   1.08 V  144.7                 4.13
+fs      85 C    1.08 V  216.4                 3.61
+ss      85 C    1.08 V  248.3                 2.66
+ff      -40 C   1.32 V  119.1                 4.15
+======  ======  ======  ====================  ====================
+
+Six hand runs of ``benches/decode.sp`` at ff, 85 C and 1.32 V with section
+mos_ff_mismatch and ``.option seed=1`` to 6 give a smallest gap of 14.9 ps on waking
+(mean 16.5 ps) and 38.4 ps on sleeping (mean 40.4 ps).
+
+``benches/keepalive_cosim.sp`` runs the Icarus co-simulation against four segment
+controls with their header loads and SEL held low, so each header follows AWAKE alone.
+The clock runs at 100 MHz. Segment 2 is accessed once, segment 1 twice, two cycles
+apart, segment 3 once before a SLEEP pulse, and segment 0 once before the clock stops.
+Every figure is taken from the analog AWAKE or HDR_B waveforms.
+
+======  ========  ======  ======  ======  =========  ========  ========
+Corner  clock to  AWAKE   HDR_B   reload  SLEEP to   AWAKE,    rail
+        AWAKE     high    low     held    AWAKE low  clock     back to
+        (ps)      (cyc.)  (cyc.)  (cyc.)  (ps)       stopped   VRET (ns)
+                                                     (cyc.)
+======  ========  ======  ======  ======  =========  ========  ========
+tt      382.6     8.00    8.01    10.00   376.8      10.00     2.73
+ss      387.9     8.00    8.01    10.00   386.3      10.00     4.17
+ff      372.5     8.00    8.00    10.00   375.1      10.00     2.04
+======  ========  ======  ======  ======  =========  ========  ========
+
+With the clock stopped, segment 0 stays awake until the next SLEEP, ten cycles after
+its access, where a running clock would have released it after eight. No AWAKE rises
+after the SLEEP pulse clears segment 3.
+
+Design failures
+---------------
+
+**The header opened before the retention switch was off.** In the first cut HDR_B was
+ON nand RETG with RETG on the top transistor, and ON and RETG rose together. The stack
+conducts once RETG passes the NMOS threshold, so HDR_B crossed 90 % 23 ps before RETG
+reached 90 % at tt. ON was moved to the top of the stack, the RETG pull-up was widened
+to 5.0 um and the ON pull-up narrowed to 1.0 um, so RETG now leads. The gap on waking
+is 16.4 ps at ff and 14.9 ps in the worst of six mismatch runs there.
+
+**The retention switch then closed before the header was off.** After that change
+HDR_B rose more slowly on sleeping, and the RETG gate, which read HDR_B directly,
+tripped near mid-rail. RETG crossed 90 % 7 ps before HDR_B did. The HDR_B_SENSE pair,
+with a 0.15 um pull-down in its first inverter, now delays RETG until HDR_B is near the
+top, and the gap on sleeping is 41 ps at ff.
+
+**The co-simulated counters ran at twice the clock.** A segment stayed awake for four
+cycles instead of eight. adc_bridge reports an unknown value while an edge is between
+its 30 % and 70 % thresholds, and Verilog counts both 0 to x and x to 1 as rising edges.
+The wrapper now passes any input bit that is not 1 as 0, so an edge is counted once
+whatever the bridge thresholds are.
+
+**The wordline rise stays above 60 ps.** The first cut gave 89 ps at tt, and the real
+pass gate (0.15/0.40) more than doubles the gate area of the 0.20/0.13 device it was
+first sized for. The WLEN transistor cannot grow past 0.6 um, so the NAND3 cannot drive
+a larger inverter fast. With 2.0 um S and R transistors and a two-finger 4.0/1.6
+inverter the rise is 69 ps at tt and 92 ps at ss and fs. Meeting 60 ps would take a
+larger WLEN budget or a buffer stage between the NAND3 and the inverter.
+
+**The slow-corner budget for the header gate is not met.** From ACT to HDR_B the path
+takes 228 ps at tt, within 250 ps, but 368 ps at ss, -40 C and 1.08 V against 300 ps.
+The five gate stages run 1.6 times slower at ss than at tt, while the budget allows 1.2.
+Wider devices gave little (a 1.5 um predecoder stack took about 20 ps off at ss), so this cut
+keeps the sizes above. The wake margin at ss rests on the WLEN delay of ctrl, which
+slows with the corner as well.

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by people who had no part in it and who
+worked concrete cases through it by hand. A second reading of the plan and the specification
+added the case at the end of the table. Each case is covered by a run, whose result is given
+as it stands at the typical corner unless the row says otherwise. Rows marked "pending" are on
+signoff/pending with their reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - With the select decoded from the captured address, the segment of the last access keeps
+       its header on after SLEEP rises and the clock stops (retention ratio near 51 %).
+     - serious
+     - The predecoders are enabled by the self-timed ACT, so a select lasts only for its access
+       and keepalive alone holds a segment between accesses.
+     - ``leak`` testbench, clock stopped right after an access with SLEEP high: project row
+       ``retention_rails`` (all four rails within 50 mV of VRET).
+   * - Header sources shared VDD with the periphery, so the cell-supply current could not be
+       measured on its own.
+     - serious
+     - A separate array pin VDDA feeds the headers and the array n-wells.
+     - ``leak`` prints the VDD, VDDA and VRET currents apart, awake and in retention.
+   * - After the writes Q may already hold word 0, so a read that never changes Q passes.
+     - serious
+     - A priming read of word 1 before SLEEP.
+     - ``pattern`` counts the Q bits that toggle on each compared read: project row
+       ``read_toggles`` (16 bits on every read).
+   * - The retention PMOS may leave a rail well above VRET when the access starts, which flatters
+       the wake time.
+     - serious
+     - A segment counts as held in retention only with VVDD within 50 mV of VRET and HDR_B high
+       at the CLK edge. Input capture is edge-triggered.
+     - ``access`` post script stops with an error unless every marked access starts so.
+   * - A bare NAND2 predecoder gives active-low outputs.
+     - moderate
+     - predec outputs are active high (NAND and inverter).
+     - ``pattern`` at tt: row ``function_tt``.
+   * - The co-simulated keepalive raises AWAKE at the clock edge and hides a slow select path.
+     - serious
+     - The output bridge has a 300 ps delay, and access and wake take the worse of SLEEP high and
+       low.
+     - ``access`` runs every measured access with SLEEP high and with SLEEP low.
+   * - An inverter chain from CLK is fast at sf while the cell is slow, leaving about 70 mV at
+       SAE.
+     - serious
+     - SAE comes from a replica bitline tapped after WLEN, with cell-sized stacks discharging a
+       bitline-like load.
+     - ``access`` prints the smallest bitline differential at SAE at every corner: project row
+       ``sense_split``.
+   * - A symmetric operating point leaves cells and latches at mid-rail.
+     - serious
+     - .ic start states for the array, a reset phase through the first accesses, and a
+       power-up testbench.
+     - ``powerup`` testbench: project rows ``powerup_wordlines``, ``powerup_precharge``,
+       ``powerup_headers`` and ``powerup_sense``.
+   * - A runt CLK rise while a wordline is open restarts the cycle on another row.
+     - serious
+     - The capture clock is gated by a latch that arms only while CLK and ACT are both low.
+     - ``second_edge`` testbench, second rise 0.8 ns after the first into a write and a read:
+       project rows ``second_edge_errors`` and ``second_edge_bits``.
+   * - The header sized at ss, -40 C misses the wake race at fs and ff hot.
+     - serious
+     - The header and the wake delay are set at ff and fs, 85 C, with 150 ps of margin.
+     - ``access`` wake margin at every corner: row ``wake_before_wordline``.
+   * - The retention split assumed a DIBL saving that this kit lacks.
+     - serious
+     - The split is taken from a one-cell leakage run at ff, 85 C, and the NMOS share is cut
+       with a longer L.
+     - ``cell_leak`` one-cell breakdown, and ``leak``: row ``retention_ratio``.
+   * - Read SNM was measured at a cell rail that a waking read never has.
+     - serious
+     - The read SNM testbench also prints the figure with the cell rail at 90 % of 1.08 V.
+     - ``snm_read``: project row ``read_snm_waking``.
+   * - The power row left out keepalive, which draws no current while co-simulated.
+     - serious
+     - Its own power is measured from its synthesised netlist on the kit's standard cells and
+       added.
+     - pending: keepalive is not synthesised yet.
+   * - Five corners of a 45-minute pattern bench exceed CI's budget.
+     - serious
+     - A budget in core-minutes, with the pattern bench as the critical path at 20
+       core-minutes a corner and planted faults on short benches.
+     - ``pattern`` time at tt, and CI's wall time, in the README.
+   * - The wake margin is measured only for word 15 after word 14, where the segment bits do
+       not change and S[3] needs no inverted bit. Reading word 0 after word 15 makes both
+       segment bits fall and pass the predecoder inverters before S[0] rises.
+     - serious
+     - The access testbench also wakes segment 0 with word 0 right after word 15, for a read
+       and a write with SLEEP high and low, and the smallest margin counts.
+     - ``access`` prints each access's margin and the smallest as ``wake_margin_ps``.

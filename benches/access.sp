@@ -63,6 +63,8 @@ save v(CLK) v(SLEEP) v(WE) v(A3) v(A2) v(A1) v(A0) v(mark) v(xdut.SAE) v(w15) v(
 + v(xdut.BL2) v(xdut.BL1) v(xdut.BL0) v(xdut.BLB15) v(xdut.BLB14) v(xdut.BLB13) v(xdut.BLB12)
 + v(xdut.BLB11) v(xdut.BLB10) v(xdut.BLB9) v(xdut.BLB8) v(xdut.BLB7) v(xdut.BLB6) v(xdut.BLB5)
 + v(xdut.BLB4) v(xdut.BLB3) v(xdut.BLB2) v(xdut.BLB1) v(xdut.BLB0)
+* the keepalive bridges would cut trtol to 1, and the time step with it
+set xtrtol=7
 tran 100p 630n uic
 wrdata access.txt v(CLK) v(SLEEP) v(WE) v(A3) v(A2) v(A1) v(A0) v(mark) v(xdut.SAE) v(w15) v(w14)
 + v(w13) v(w12) v(w11) v(w10) v(w9) v(w8) v(w7) v(w6) v(w5) v(w4) v(w3) v(w2) v(w1) v(w0) v(Q15)

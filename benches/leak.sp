@@ -53,6 +53,8 @@ cq0 Q0 0 10f
 
 .control
 save v(mark) v(VRET) v(xdut.VVDD3) v(xdut.VVDD2) v(xdut.VVDD1) v(xdut.VVDD0) i(vdd) i(vdda) i(vret)
+* the keepalive bridges would cut trtol to 1, and the time step with it
+set xtrtol=7
 tran 100p 235n uic
 
 meas tran active_start when v(mark)=0.5 rise=1

@@ -53,6 +53,8 @@ cq0 Q0 0 10f
 
 .control
 save v(mark) v(VDD) v(VDDA) v(VRET) i(vdd) i(vdda) i(vret)
+* the keepalive bridges would cut trtol to 1, and the time step with it
+set xtrtol=7
 tran 100p 370n uic
 
 meas tran window_start when v(mark)=0.5 rise=1

@@ -57,6 +57,8 @@ save v(VDD) v(xdut.PCH_B) v(xdut.SO0) v(xdut.SOB0)
 + v(xdut.WL7) v(xdut.WL6) v(xdut.WL5) v(xdut.WL4) v(xdut.WL3) v(xdut.WL2) v(xdut.WL1) v(xdut.WL0)
 + v(xdut.HDR_B3) v(xdut.HDR_B2) v(xdut.HDR_B1) v(xdut.HDR_B0)
 + v(xdut.xsegment3.RETG) v(xdut.xsegment2.RETG) v(xdut.xsegment1.RETG) v(xdut.xsegment0.RETG)
+* the keepalive bridges would cut trtol to 1, and the time step with it
+set xtrtol=7
 tran 100p 30n
 
 * settled state, once VRET is up

@@ -25,8 +25,8 @@ vblb blb_in 0 pwl(0 {vcm+dvmax/2} {tstart} {vcm+dvmax/2} {tstart+cycles*period} 
 rbl bl_in BL 5k
 rblb blb_in BLB 5k
 
-* SAE high 1.5 ns, long enough to resolve a near-balanced input at ss, and 1.5 ns to reset.
-* With 0.8 ns either way the latch kept a memory of the last decision and read up to 5 mV off.
+* SAE high 1.5 ns and low 1.5 ns. A near-balanced input at ss needs more than 0.8 ns to resolve,
+* and a shorter reset leaves part of the last decision on the latch.
 vsae sae_in 0 pulse({vdd} 0 {tstart+0.5n} 50p 50p 1.5n {period})
 xsaen SAE sae_in VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 xsaep SAE sae_in VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1

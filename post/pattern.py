@@ -46,8 +46,10 @@ def compare(waves, vdd):
 
 
 def retention_hold(waves, vdd, vret):
-    """Shortest time, over the SLEEP pulses, that all four rails sat in retention before SLEEP fell (None without one)."""
+    """Shortest time that all four rails sat in retention before SLEEP fell, over the SLEEP pulses
+    that end just ahead of a marked read (None without one). The power-up pulse is not one of them."""
     half = vdd / 2
+    edges = waves.crossings("clk", half)
     rises = waves.crossings("sleep", half)
     falls = waves.crossings("sleep", half, rising=False)
     held = []
@@ -55,6 +57,9 @@ def retention_hold(waves, vdd, vret):
         later = falls[falls > rise]
         if not len(later):
             raise WaveError(f"SLEEP rises at {rise:.4g} s and never falls")
+        following = edges[edges > later[0]]
+        if not len(following) or waves.at("mark", following[0]) < half:
+            continue
         inside = (waves.time >= rise) & (waves.time <= later[0])
         retained = np.ones(inside.sum(), bool)
         for segment in range(4):

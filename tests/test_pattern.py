@@ -91,24 +91,35 @@ def test_read_that_leaves_q_alone_shows_no_toggle(tmp_path, capsys):
 
 
 def test_retention_hold_from_last_entry(tmp_path, capsys):
-    # every rail is within 50 mV of VRET from 4 ns, SLEEP falls at 10.5 ns
-    rails = {segment: [(2e-9, 0.8), (4e-9, VRET + 0.01)] for segment in range(4)}
-    rails[2] = [(2e-9, 0.8), (5e-9, VRET + 0.02)]
-    run = build([0x5555, 0xAAAA], sleep=[(1e-9, VDD), (10.5e-9, 0.0)], rails=rails)
+    # every rail is within 50 mV of VRET from 4 ns, one from 5 ns, and SLEEP falls at 6.5 ns,
+    # ahead of the marked read at 7.5 ns
+    rails = {segment: [(1e-9, 0.8), (4e-9, VRET + 0.01)] for segment in range(4)}
+    rails[2] = [(1e-9, 0.8), (5e-9, VRET + 0.02)]
+    run = build([0x5555, 0xAAAA], sleep=[(0.5e-9, VDD), (6.5e-9, 0.0)], rails=rails)
     code, values = figures(capsys, measure(tmp_path, run))
     assert code == 0
-    assert values["retention_hold_ns"] == pytest.approx(10.5 - 5.0 - 0.025, abs=0.06)
+    assert values["retention_hold_ns"] == pytest.approx(6.5 - 5.0 - 0.025, abs=0.06)
 
 
-@pytest.mark.parametrize("order", [(3e-9, 6e-9), (6e-9, 3e-9)])
+@pytest.mark.parametrize("order", [(2e-9, 3.5e-9), (3.5e-9, 2e-9)])
 def test_shortest_sleep_pulse_counts(tmp_path, capsys, order):
-    # two SLEEP pulses, 7 ns and 4 ns of retention, in both orders
+    # two SLEEP pulses ahead of marked reads, in both orders, each starting 0.5 ns into a cycle
     first, second = order
-    rails = {segment: [(0.5e-9, VRET)] for segment in range(4)}
-    run = build([0x5555, 0xAAAA, 0x5555], sleep=[(0.5e-9, VDD), (0.5e-9 + first + 1e-9, 0.0),
-                                                  (9e-9, VDD), (9e-9 + second + 1e-9, 0.0)], rails=rails)
+    rails = {segment: [(0.1e-9, VRET)] for segment in range(4)}
+    run = build([0x5555, 0xAAAA, 0x5555], sleep=[(3.0e-9, VDD), (3.0e-9 + first, 0.0),
+                                                  (8.0e-9, VDD), (8.0e-9 + second, 0.0)], rails=rails)
     code, values = figures(capsys, measure(tmp_path, run))
-    assert values["retention_hold_ns"] == pytest.approx(min(first, second) * 1e9 + 1.0, abs=0.1)
+    assert values["retention_hold_ns"] == pytest.approx(min(first, second) * 1e9, abs=0.06)
+
+
+def test_sleep_pulse_before_an_idle_cycle_is_not_counted(tmp_path, capsys):
+    # the power-up pulse starts with the rails still low and ends ahead of an unmarked edge
+    rails = {segment: [(3e-9, VRET)] for segment in range(4)}
+    run = build([0x5555, 0xAAAA], sleep=[(0.5e-9, VDD), (1.5e-9, 0.0), (3.5e-9, VDD), (6.0e-9, 0.0)], rails=rails)
+    run.steps("mark", 0.0, [(3.0e-9, VDD), (10e-9, 0.0)])
+    code, values = figures(capsys, measure(tmp_path, run))
+    assert values["reads"] == 1
+    assert values["retention_hold_ns"] == pytest.approx(2.5, abs=0.06)
 
 
 # inputs that must fail

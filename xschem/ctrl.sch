@@ -159,20 +159,20 @@ C {lab_pin.sym} -740 -240 0 0 {name=l65 lab=run}
 C {lab_pin.sym} -660 -250 0 1 {name=l66 lab=run_nb}
 C {lab_pin.sym} -700 -290 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} -700 -210 0 0 {name=l68 lab=VSS}
-C {gates/inverter.sym} -550 -250 0 0 {name=xrun_inv wn=0.6u wp=0.9u l=0.13u}
+C {gates/inverter.sym} -550 -250 0 0 {name=xrun_inv wn=0.8u wp=1.2u l=0.13u}
 C {lab_pin.sym} -590 -250 0 0 {name=l69 lab=run}
 C {lab_pin.sym} -510 -250 0 1 {name=l70 lab=run_b}
 C {lab_pin.sym} -550 -290 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} -550 -210 0 0 {name=l72 lab=VSS}
 T {predecoders, wake delay, replica, windows} -440 -290 0 0 0.2 0.2 {}
-C {gates/inverter.sym} -400 -250 0 0 {name=xact wn=1.5u wp=2.25u l=0.13u}
+C {gates/inverter.sym} -400 -250 0 0 {name=xact wn=3u wp=4.5u l=0.13u}
 C {lab_pin.sym} -440 -250 0 0 {name=l73 lab=run_b}
 C {lab_pin.sym} -360 -250 0 1 {name=l74 lab=ACT}
 C {lab_pin.sym} -400 -290 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} -400 -210 0 0 {name=l76 lab=VSS}
 T {input latches} -1400 -150 0 0 0.3 0.3 {}
 T {pulse latches, transparent for the capture pulse only} -1400 -120 0 0 0.2 0.2 {}
-C {gates/pulse_latch.sym} -1250 0 0 0 {name=xaddr[3:0]}
+C {gates/pulse_latch.sym} -1250 0 0 0 {name=xaddr[3:0] wn=0.8u wp=1.2u}
 C {lab_pin.sym} -1300 -20 0 0 {name=l77 lab=A3,A2,A1,A0}
 C {lab_pin.sym} -1300 10 0 0 {name=l78 lab=G}
 C {lab_pin.sym} -1300 30 0 0 {name=l79 lab=GB}
@@ -180,7 +180,7 @@ C {lab_pin.sym} -1200 -20 0 1 {name=l80 lab=a_q3,a_q2,a_q1,a_q0}
 C {lab_pin.sym} -1200 10 0 1 {name=l81 lab=a_n3,a_n2,a_n1,a_n0}
 C {lab_pin.sym} -1250 -50 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} -1250 60 0 0 {name=l83 lab=VSS}
-C {gates/pulse_latch.sym} -1000 0 0 0 {name=xwrite}
+C {gates/pulse_latch.sym} -1000 0 0 0 {name=xwrite wn=0.3u wp=0.45u}
 C {lab_pin.sym} -1050 -20 0 0 {name=l84 lab=WE}
 C {lab_pin.sym} -1050 10 0 0 {name=l85 lab=G}
 C {lab_pin.sym} -1050 30 0 0 {name=l86 lab=GB}
@@ -188,7 +188,7 @@ C {lab_pin.sym} -950 -20 0 1 {name=l87 lab=we_q}
 C {lab_pin.sym} -950 10 0 1 {name=l88 lab=we_b}
 C {lab_pin.sym} -1000 -50 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} -1000 60 0 0 {name=l90 lab=VSS}
-C {gates/pulse_latch.sym} -750 0 0 0 {name=xdata[15:0]}
+C {gates/pulse_latch.sym} -750 0 0 0 {name=xdata[15:0] wn=0.3u wp=0.45u}
 C {lab_pin.sym} -800 -20 0 0 {name=l91 lab=D15,D14,D13,D12,D11,D10,D9,D8,D7,D6,D5,D4,D3,D2,D1,D0}
 C {lab_pin.sym} -800 10 0 0 {name=l92 lab=G}
 C {lab_pin.sym} -800 30 0 0 {name=l93 lab=GB}

@@ -56,22 +56,22 @@ C {lab_pin.sym} 430 400 0 0 {name=l30 lab=inverse}
 C {lab_pin.sym} 470 430 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 470 400 0 1 {name=l32 lab=VSS}
 T {output buffers} 580 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M9 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M9 l=0.13u w=\{wp\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 580 100 0 0 {name=l34 lab=inverse}
 C {lab_pin.sym} 620 130 0 1 {name=l35 lab=Q}
 C {lab_pin.sym} 620 100 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M10 l=0.13u w=\{wn\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l37 lab=Q}
 C {lab_pin.sym} 580 200 0 0 {name=l38 lab=inverse}
 C {lab_pin.sym} 620 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 100 0 0 {name=M11 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 100 0 0 {name=M11 l=0.13u w=\{wp\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 70 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 730 100 0 0 {name=l42 lab=store}
 C {lab_pin.sym} 770 130 0 1 {name=l43 lab=QB}
 C {lab_pin.sym} 770 100 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 200 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 200 0 0 {name=M12 l=0.13u w=\{wn\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 170 0 1 {name=l45 lab=QB}
 C {lab_pin.sym} 730 200 0 0 {name=l46 lab=store}
 C {lab_pin.sym} 770 230 0 1 {name=l47 lab=VSS}

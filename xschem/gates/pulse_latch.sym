@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname wn=@wn wp=@wp"
+template="name=x1 wn=0.3u wp=0.45u"
 }
 B 4 -30 -30 30 40 {}
 L 4 -50 -20 -30 -20 {}

@@ -30,6 +30,7 @@ $(COSIM): rtl/keepalive.sv rtl/keepalive_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 test: all
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 	$(PYTHON) -m pytest -q tests
 
 pattern: all

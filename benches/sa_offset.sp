@@ -72,6 +72,7 @@ meas tran split_first find pair at=$&tfirst
 let worst = split_first
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let pair = abs(v(xcolumn.xcell{$row}.Q) - v(xcolumn.xcell{$row}.QB))
+  let split_first = 0
   meas tran split_first find pair at=$&tfirst
   if split_first < worst
     let worst = split_first

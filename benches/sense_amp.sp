@@ -26,9 +26,9 @@ vblb blb_in 0 pwl(0 {vdd} 1n {vdd} 1.3n {vcm-split/2} 3.6n {vcm-split/2} 3.9n {v
 rbl bl_in BL 5k
 rblb blb_in BLB 5k
 
-* the rest of the column's bitline: 8 fF of wiring and about 5 fF of cell, precharge and write-driver junctions
-cbl BL VSS 13f
-cblb BLB VSS 13f
+* the rest of the column's bitline: 8 fF of wiring and 4 fF of cell, precharge and write-driver junctions
+cbl BL VSS 12f
+cblb BLB VSS 12f
 
 xsense BL BLB SAE SO SOB VDD VSS sense_amp
 xdout SO SOB Q VDD VSS dout

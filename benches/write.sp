@@ -84,6 +84,7 @@ meas tran split find pair at=1n
 let worst = split
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let pair = abs(v(xcolumn.xcell{$row}.Q) - v(xcolumn.xcell{$row}.QB))
+  let split = 0
   meas tran split find pair at=1n
   if split < worst
     let worst = split

@@ -346,3 +346,184 @@ The five gate stages run 1.6 times slower at ss than at tt, while the budget all
 Wider devices gave little (a 1.5 um predecoder stack took about 20 ps off at ss), so this cut
 keeps the sizes above. The wake margin at ss rests on the WLEN delay of ctrl, which
 slows with the corner as well.
+
+precharge, sense_amp, write_driver and dout
+===========================================
+
+Each column carries one precharge, one sense_amp and one write_driver on its bitline
+pair, and one dout per column sits outside the drawn column. The precharge pulls both
+lines to VDD and ties them together while PCH_B is low. The sense amplifier is a
+StrongARM latch clocked by SAE, with its outputs SO and SOB reset high while SAE is low
+and BL on the SOB side. The write driver pulls one line to ground through a shared foot
+while WEP is high, BL when DWB is high and BLB when DW is high. dout turns the first SA
+output that falls into Q and holds Q between reads.
+
+=============  ========================  ===================  =========================================
+Block          Device                    W/L (um)             Reason
+=============  ========================  ===================  =========================================
+precharge      MPBL, MPBLB               0.8/0.13             a line written to 0 V back to 95 % of
+                                                              VDD in 0.33 ns at ss
+precharge      MPEQ (equalizer)          0.4/0.13             shares the written line's charge first,
+                                                              and fills the 2.0 um PCH_B budget
+sense_amp      MINL, MINR (input pair)   8/0.25, 4 fingers    3.9 mV of pair offset
+sense_amp      MNL, MNR (NMOS latch)     8/0.25, 4 fingers    its offset reaches the input at about 1.2
+sense_amp      MPL, MPR (PMOS latch)     1.5/0.25, 2 fingers  its offset reaches the input at about 0.4
+sense_amp      MTAIL                     1.2/0.13, 2 fingers  the NMOS budget of SAE
+sense_amp      MRSO, MRSOB               0.35/0.13            output reset
+sense_amp      MRDL, MRDR                0.15/0.13            input-pair drain reset
+sense_amp      MEQO (output equalizer)   0.2/0.13             clears the last decision during reset
+write_driver   MDBL, MDBLB               0.8/0.13             the DW and DWB budgets
+write_driver   MFOOT                     1.2/0.13             the WEP budget in one shared device
+dout           MSETP, MRESETP            0.6/0.13             input inverters, with a threshold below
+dout           MSETN, MRESETN            0.4/0.13             the dip of the losing SA output
+dout           MSETBP                    0.4/0.13             skewed to pull the gate of MQP down
+dout           MSETBN                    0.8/0.13             fast
+dout           MQP                       2/0.13               drives the 10 fF on Q high
+dout           MQN                       1/0.13               drives the 10 fF on Q low
+dout           MKQP, MKQN                0.15/0.13            keeper, forward side
+dout           MKFP, MKFN                0.15/0.30            keeper, feedback side, overdriven by MQP
+                                                              and MQN
+=============  ========================  ===================  =========================================
+
+The loads below are per column. Gate widths are at L = 0.13 um. The bitline figure is an
+AC run at 1.1 V with SAE low and the precharge off, on the column with the bitcell of
+``xschem/bitcell.sch`` (schematic, tt).
+
+============  ============================================  ===============
+Net           Load                                          Budget
+============  ============================================  ===============
+PCH_B         2.0 um PMOS                                   2.0 um
+SAE           1.2 um NMOS and 1.2 um PMOS                   1.2 and 1.2 um
+WEP           1.2 um NMOS                                   1.2 um
+DW, DWB       0.8 um NMOS each                              0.8 um
+SO, SOB       0.6 um PMOS and 0.4 um NMOS each (dout)
+BL, BLB       19.7 fF a line, 7.8 fF of it the SA input
+============  ============================================  ===============
+
+SAE must stay high until Q has settled, which takes 0.68 ns at ss with 50 mV on the
+bitlines. If SAE falls earlier, the keeper finishes the transition only when Q is past
+its midpoint. The SA reset was checked with 1.5 ns of SAE low between pulses.
+
+Testbenches
+-----------
+
+``benches/sense_amp.sp`` drives BL and BLB through 5 kOhm into 12 fF each, settles them
+at VDD - 0.1 V with a 50 mV split, and fires SAE through an inverter that is one
+sixteenth of the control block's SAE driver. It reads a 1, a 0 and the same 0 again,
+and prints SAE to Q within 10 % of its rail for both polarities (``sae_to_q_ps`` is the
+worse), the movement of Q on the repeated read (``q_glitch_mv``), and the split of the
+output latch before each read and of SO and SOB after it. The delays print as failed
+when a split is under 80 % of the rail.
+
+``benches/write.sp`` writes a 1 and then a 0 into row 15 of the column. Wire
+resistance is not modelled, so every row is electrically the far cell. WEP and WL15
+open together for 0.5 ns, WL15 is driven by an inverter of the size of the wl_driver
+output stage and loaded by the pass gates of the other 15 columns and 8 fF of wiring,
+and all four segments are awake. It prints the time from the cell's crossing to the end
+of WEP (``write_left_ps``, ``write_left_pct``, the worse of the two writes) and the time
+from PCH_B falling to the written line reaching 95 % of VDD (``restore_ps``). The time
+left prints as failed unless every cell started split by 80 % of its rail and the
+written cell ends split by 80 %.
+
+``benches/sa_offset.sp`` holds every wordline low and the precharge and write driver
+off, and ramps BL - BLB through 5 kOhm from -30 mV to +30 mV, 2.5 mV a cycle, while
+SAE fires every 3 ns. ``offset_mv`` is the mean of the differentials at the SAE edges
+before and after the first decision for BL, so it carries about 0.7 mV rms of step
+error. It prints as failed when the flip lies outside the ramp. One sample takes about
+7 s.
+
+Results
+-------
+
+All figures are from the schematic.
+
+``benches/sense_amp.sp``, 50 mV at VDD - 0.1 V:
+
+======  ======  ======  =================  =================  ===========
+Corner  VDD     Temp    SAE to Q, 1 (ps)   SAE to Q, 0 (ps)   Q glitch
+                                                              (mV)
+======  ======  ======  =================  =================  ===========
+tt      1.20 V  27 C    377                337                21
+ss      1.08 V  -40 C   676                610                18
+ff      1.32 V  85 C    272                236                24
+sf      1.08 V  -40 C   507                468                18
+fs      1.08 V  85 C    481                424                18
+======  ======  ======  =================  =================  ===========
+
+With a 100 mV split (a hand copy of the bench) SAE to Q is 355 ps at tt and 634 ps at
+ss. Both miss their targets, about 0.3 ns at tt and 0.55 ns at the slowest corner.
+
+``benches/write.sp``:
+
+======  ===========  ===============  ===============  ===============
+Corner  WEP window   Time left (ps)   Time left (%)    Restore (ps)
+        (ps)
+======  ===========  ===============  ===============  ===============
+tt      490          249              50.9             224
+ss      483          119              24.7             325
+ff      493          292              59.4             162
+sf      500          175              35.0             238
+fs      471          195              41.5             304
+======  ===========  ===============  ===============  ===============
+
+The written cell ends split by more than 99 % of its rail at every corner. The target
+of 30 % of the window is set at sf and holds there. At ss the write completes with
+24.7 % left.
+
+``benches/sa_offset.sp`` under mismatch, hand samples with ``.option seed=1`` upwards
+and section ``mos_<corner>_mismatch``:
+
+======  =======  ===========  ============  ================
+Corner  Samples  Mean (mV)    Sigma (mV)    Range (mV)
+======  =======  ===========  ============  ================
+tt      40       -0.3         6.9           -10.8 to 14.2
+ff      40       -0.3         7.3           -10.9 to 14.0
+ss      20       -2.0         6.3           -11.0 to 11.6
+sf      20       -2.0         6.1           -10.8 to 11.6
+fs      20       -2.1         6.4           -11.0 to 11.6
+======  =======  ===========  ============  ================
+
+The first 20 samples at tt give a mean of -2.1 mV and a sigma of 6.4 mV. Without
+mismatch the bench reads between -0.8 and -1.1 mV at all five corners. ``signoff sim``
+at tt with 50 samples gives a sigma of 7.1 mV.
+
+Design failures
+---------------
+
+**The first output latch waited for the losing SA output.** A NAND set-reset latch on
+SO and SOB, with Q taken from the reset side, took 420 to 450 ps from SAE to Q at tt
+with 50 mV. Both SA outputs dip together before the latch resolves, and the reset-side NAND
+could only switch once the losing output had recovered. Q is now driven straight from
+the set and reset paths.
+
+**Driving Q from SOB loaded the SA by the state of Q.** The next cut pulled Q up with a
+PMOS whose gate was SOB and pulled it down from an inverter on SO. The Miller charge of
+that PMOS depends on Q, so the SA saw unequal loads and its offset moved by about
+1.2 mV toward a toggle of Q. SO and SOB now see only two equal inverters whose outputs are both
+low between reads.
+
+**Minimum latch devices gave an offset near 17 mV.** With the latch pairs at 0.8/0.13
+and the input pair at 3/0.4, 20 samples of the SA alone gave a sigma of 16.6 mV with two
+samples beyond 20 mV. The NMOS latch offset reaches the input at 1.1 to 1.6, because the input pair
+leaves the saturation region before the latch regenerates and the charge kicked back at
+SAE takes about half of the bitline split. Growing only the input pair adds to that
+kickback, so the NMOS latch was given the same area as the input pair.
+
+**The latch kept part of its last decision.** With 1.5 ns of SAE low, the bench read
++6.1 mV at ss without any mismatch, against -0.9 mV with a longer reset. The winning
+output recharged the input-pair drains and the tail through the 8 um latch devices and
+lagged the losing output. A 0.2 um equalizer between SO and SOB, paid for from the
+output reset devices, removed the error at every corner. The offset bench also fires
+SAE every 3 ns, because at ss a near-balanced input needs more than 0.8 ns to resolve.
+
+**A cross-coupled PMOS keeper slowed the write.** The first write driver also held
+the undriven line with a WEP-enabled cross-coupled PMOS pair. At sf it left 27.8 % of
+the WEP window. The far cell read the undriven line down to 0.78 V before the keeper
+turned on, the keeper device on the falling line conducted while the other line sagged, and the
+enable inverter took 0.3 um of the WEP budget from the foot. Without the keeper and with
+a 1.2 um foot the write leaves 35.0 % at sf.
+
+**A high dout threshold let Q move on a repeated read.** With 0.8 um PMOS in the input
+inverters, a read of the value already on Q moved Q by 111 mV at ff, because the losing
+SA output dipped below the inverter threshold. With 0.6 um the movement is 24 mV, at a
+cost of 23 ps at ss.

@@ -235,7 +235,7 @@ C {lab_pin.sym} -1280 420 0 1 {name=l122 lab=VDD}
 C {lab_pin.sym} -1320 450 0 0 {name=l123 lab=ACT}
 C {lab_pin.sym} -1280 480 0 1 {name=l124 lab=rbl}
 C {lab_pin.sym} -1280 450 0 1 {name=l125 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1150 450 0 0 {name=M2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1150 450 0 0 {name=M2 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1130 420 0 1 {name=l126 lab=rbl}
 C {lab_pin.sym} -1170 450 0 0 {name=l127 lab=run_d1}
 C {lab_pin.sym} -1130 480 0 1 {name=l128 lab=r1}
@@ -245,7 +245,7 @@ C {lab_pin.sym} -1130 520 0 1 {name=l130 lab=r1}
 C {lab_pin.sym} -1170 550 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} -1130 580 0 1 {name=l132 lab=VSS}
 C {lab_pin.sym} -1130 550 0 1 {name=l133 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 450 0 0 {name=M4 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 450 0 0 {name=M4 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 420 0 1 {name=l134 lab=rbl}
 C {lab_pin.sym} -1020 450 0 0 {name=l135 lab=run_d1}
 C {lab_pin.sym} -980 480 0 1 {name=l136 lab=r2}

@@ -1,0 +1,89 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=BL}
+C {ipin.sym} -400 -250 0 0 {name=p2 lab=BLB}
+C {ipin.sym} -400 -200 0 0 {name=p3 lab=SAE}
+C {opin.sym} -400 -150 0 0 {name=p4 lab=SO}
+C {opin.sym} -400 -100 0 0 {name=p5 lab=SOB}
+C {iopin.sym} -400 -50 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -400 0 0 1 {name=p7 lab=VSS}
+
+T {output reset} -20 -650 0 0 0.3 0.3 {}
+T {0.35u on each output, 0.15u on each input-pair drain and a 0.2u output equalizer share the 1.2u PMOS budget of SAE} -20 -450 0 0 0.2 0.2 {}
+T {without the equalizer the offset read 7 mV off at ss after 1.5 ns of reset, from the last decision} -20 -425 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -550 0 0 {name=MRSOB l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -580 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 -550 0 0 {name=l2 lab=SAE}
+C {lab_pin.sym} 20 -520 0 1 {name=l3 lab=SOB}
+C {lab_pin.sym} 20 -550 0 1 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -550 0 0 {name=MRSO l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -580 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 280 -550 0 0 {name=l6 lab=SAE}
+C {lab_pin.sym} 320 -520 0 1 {name=l7 lab=SO}
+C {lab_pin.sym} 320 -550 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -550 0 0 {name=MRDL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -580 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 580 -550 0 0 {name=l10 lab=SAE}
+C {lab_pin.sym} 620 -520 0 1 {name=l11 lab=BL_DRAIN}
+C {lab_pin.sym} 620 -550 0 1 {name=l12 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -550 0 0 {name=MRDR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -580 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 880 -550 0 0 {name=l14 lab=SAE}
+C {lab_pin.sym} 920 -520 0 1 {name=l15 lab=BLB_DRAIN}
+C {lab_pin.sym} 920 -550 0 1 {name=l16 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -550 0 0 {name=MEQO l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -580 0 1 {name=l45 lab=SO}
+C {lab_pin.sym} 1180 -550 0 0 {name=l46 lab=SAE}
+C {lab_pin.sym} 1220 -520 0 1 {name=l47 lab=SOB}
+C {lab_pin.sym} 1220 -550 0 1 {name=l48 lab=VDD}
+
+T {PMOS latch} -20 -380 0 0 0.3 0.3 {}
+T {1.5/0.25: its offset reaches the input at about 0.4, so a modest area does} -20 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPL l=0.25u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} -20 -300 0 0 {name=l18 lab=SO}
+C {lab_pin.sym} 20 -270 0 1 {name=l19 lab=SOB}
+C {lab_pin.sym} 20 -300 0 1 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MPR l=0.25u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -330 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 280 -300 0 0 {name=l22 lab=SOB}
+C {lab_pin.sym} 320 -270 0 1 {name=l23 lab=SO}
+C {lab_pin.sym} 320 -300 0 1 {name=l24 lab=VDD}
+
+T {NMOS latch} -20 -130 0 0 0.3 0.3 {}
+T {8/0.25: its offset reaches the input at about 1.2, more than the input pair's, so it gets the same area} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MNL l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -80 0 1 {name=l25 lab=SOB}
+C {lab_pin.sym} -20 -50 0 0 {name=l26 lab=SO}
+C {lab_pin.sym} 20 -20 0 1 {name=l27 lab=BL_DRAIN}
+C {lab_pin.sym} 20 -50 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -50 0 0 {name=MNR l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -80 0 1 {name=l29 lab=SO}
+C {lab_pin.sym} 280 -50 0 0 {name=l30 lab=SOB}
+C {lab_pin.sym} 320 -20 0 1 {name=l31 lab=BLB_DRAIN}
+C {lab_pin.sym} 320 -50 0 1 {name=l32 lab=VSS}
+
+T {input pair, BL on the SOB side} -20 120 0 0 0.3 0.3 {}
+T {8/0.25 for 4 mV of pair offset. A larger gate gives the charge kicked back at SAE more of the 12 fF bitline} -20 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MINL l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l33 lab=BL_DRAIN}
+C {lab_pin.sym} -20 200 0 0 {name=l34 lab=BL}
+C {lab_pin.sym} 20 230 0 1 {name=l35 lab=TAIL}
+C {lab_pin.sym} 20 200 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MINR l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 170 0 1 {name=l37 lab=BLB_DRAIN}
+C {lab_pin.sym} 280 200 0 0 {name=l38 lab=BLB}
+C {lab_pin.sym} 320 230 0 1 {name=l39 lab=TAIL}
+C {lab_pin.sym} 320 200 0 1 {name=l40 lab=VSS}
+
+T {tail} 580 120 0 0 0.3 0.3 {}
+T {the whole 1.2u NMOS budget of SAE} 580 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MTAIL l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l41 lab=TAIL}
+C {lab_pin.sym} 580 200 0 0 {name=l42 lab=SAE}
+C {lab_pin.sym} 620 230 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 620 200 0 1 {name=l44 lab=VSS}

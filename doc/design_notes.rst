@@ -527,3 +527,50 @@ a 1.2 um foot the write leaves 35.0 % at sf.
 inverters, a read of the value already on Q moved Q by 111 mV at ff, because the losing
 SA output dipped below the inverter threshold. With 0.6 um the movement is 24 mV, at a
 cost of 23 ps at ss.
+
+ctrl and the whole macro
+========================
+
+ctrl captures CE, WE, A[3:0] and D[15:0] in pulse latches that are transparent for a short
+capture pulse after the CLK rise. The pulse is gated by a latch that is armed only while CLK
+and ACT are both low, so a CLK rise during an access, or a runt pulse, never opens a second
+capture. ACT is set straight from CLK and cleared at the end of the self-timed cycle. A
+chain of long-gate inverters gives the header its time to lift the rail before WLEN, and
+a replica bitline with two cell-sized stacks times SAE and closes the wordline. The write
+window ends two gate delays after the replica fires, and the precharge and the end of
+ACT follow from delayed taps.
+
+Design failures
+---------------
+
+**Node names differ only in case.** The first ctrl netlist named the latch output ``act``
+beside the port ``ACT`` and the wake delay taps ``d1`` to ``d5`` beside the data ports
+``D1`` to ``D5``. ngspice reads node names without case, so the latch was shorted to its own
+buffer and the delay chain to the data inputs, and the self-timed cycle never ended. The
+internal nodes were renamed (``run``, ``k1`` to ``k5``).
+
+**Two Icarus simulations in one ngspice run.** The first testbench stimulus was a
+SystemVerilog sequence in its own d_cosim instance beside keepalive's. Icarus's library
+hosts one simulation a process: ngspice printed "This VVP simulation has already run and
+can not be reused" and stopped with a segmentation fault. The stimulus is now a set of PWL
+sources typed out by ``scripts/stimulus.py``, and keepalive is the only co-simulation.
+The same trial showed that Icarus passes at most 32 bits a port to ngspice.
+
+**The whole-macro transient crawled.** The first pattern run at tt took more than 8
+minutes for 20 ns. Three causes were found with ``rusage all``: the transient step of 10 ps
+also capped ngspice's internal step, the XSPICE bridges lowered trtol from 7 to 1 for
+the whole circuit, and the operating point of the macro took over 5 minutes of gmin and
+source stepping. The testbenches now give a 100 ps print step, set ``xtrtol=7`` and start
+from ``uic`` with the array set by ``.ic``. With stand-ins for the sense path, the pattern
+then ran in 14.3 minutes at tt (852 s of analysis, 7491 time points).
+
+**The retention time counted the power-up pulse.** The pattern starts with SLEEP high and
+the rails still rising, so the first version of ``post/pattern.py`` reported 7 ns of
+retention for a run that held the rails for 47 ns in both frame gaps. Only SLEEP pulses
+that end ahead of a compared read are counted now, and a test covers the power-up pulse.
+
+**The write driver had no cross-coupled devices.** The first cut pulled one line low with
+crossed data inputs only. A cross-coupled PMOS pair on a header that conducts only inside
+WEP now holds the line that must stay high. With minimum-width devices the write at sf,
+-40 C and 1.08 V keeps 31.9 % of a 0.5 ns WEP window (``benches/write.sp``, schematic),
+against 35.0 % without the pair. At ss, -40 C it keeps 19.6 %.

@@ -65,7 +65,7 @@ save v(CLK) v(SLEEP) v(WE) v(A3) v(A2) v(A1) v(A0) v(mark) v(xdut.SAE) v(w15) v(
 + v(xdut.BLB4) v(xdut.BLB3) v(xdut.BLB2) v(xdut.BLB1) v(xdut.BLB0)
 * the keepalive bridges would cut trtol to 1, and the time step with it
 set xtrtol=7
-tran 100p 630n uic
+tran 100p 430n uic
 wrdata access.txt v(CLK) v(SLEEP) v(WE) v(A3) v(A2) v(A1) v(A0) v(mark) v(xdut.SAE) v(w15) v(w14)
 + v(w13) v(w12) v(w11) v(w10) v(w9) v(w8) v(w7) v(w6) v(w5) v(w4) v(w3) v(w2) v(w1) v(w0) v(Q15)
 + v(Q14) v(Q13) v(Q12) v(Q11) v(Q10) v(Q9) v(Q8) v(Q7) v(Q6) v(Q5) v(Q4) v(Q3) v(Q2) v(Q1) v(Q0)

@@ -93,13 +93,13 @@ def pattern():
 def access():
     sequence = Sequence(10e-9)
 
-    # the segment of the last access must be back in retention before the next measured one
+    # the segment of the last access must be back in retention before the next measured one,
+    # and the clock stops meanwhile, which only keepalive would notice
     def settle(sleeping):
         sequence.set("SLEEP", 1)
-        for _ in range(4):
-            sequence.cycle()
+        sequence.wait(25e-9)
         sequence.set("SLEEP", sleeping)
-        sequence.cycle()
+        sequence.wait(5e-9)
 
     sequence.cycle()
     sequence.cycle()

@@ -89,9 +89,11 @@ meas tran rail0 max offset0 from=$&retention_start to=$&retention_stop
 let rail = 1000 * vecmax(vecmax(rail3, rail2), vecmax(rail1, rail0))
 
 let ua = 1e6
+let print_active = active * ua
+let print_retention = retention * ua
 echo "ratio_pct = $&ratio"
-echo "active_ua = $&active"
-echo "retention_ua = $&retention"
+echo "active_ua = $&print_active"
+echo "retention_ua = $&print_retention"
 let print_vdd_active = vdd_active * ua
 let print_vdda_active = vdda_active * ua
 let print_vret_active = vret_active * ua

@@ -73,57 +73,67 @@ C {iopin.sym} -1000 -1040 0 0 {name=p66 lab=VSS}
 T {clock gate} -1400 -800 0 0 0.3 0.3 {}
 T {armed is set only while CLK and ACT are both low, so a CLK rise during an access or a runt pulse never opens G} -1400 -770 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -1300 -650 0 0 {name=xclk wn=0.3u wp=0.45u l=0.13u}
+T {min inverter: drives two gate loads} -1340 -605 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 -650 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} -1260 -650 0 1 {name=l2 lab=clk_b}
 C {lab_pin.sym} -1300 -690 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -1300 -610 0 0 {name=l4 lab=VSS}
 C {gates/nand2.sym} -1150 -650 0 0 {name=xarm_set wn=0.4u wp=0.45u}
+T {small NAND: local lockout logic} -1190 -605 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 -660 0 0 {name=l5 lab=clk_b}
 C {lab_pin.sym} -1190 -640 0 0 {name=l6 lab=run_b}
 C {lab_pin.sym} -1110 -650 0 1 {name=l7 lab=set_b}
 C {lab_pin.sym} -1150 -690 0 0 {name=l8 lab=VDD}
 C {lab_pin.sym} -1150 -610 0 0 {name=l9 lab=VSS}
 C {gates/nand2.sym} -1000 -650 0 0 {name=xarm_a wn=0.4u wp=0.45u}
+T {small NAND: armed latch} -1040 -605 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1040 -660 0 0 {name=l10 lab=set_b}
 C {lab_pin.sym} -1040 -640 0 0 {name=l11 lab=armed_b}
 C {lab_pin.sym} -960 -650 0 1 {name=l12 lab=armed}
 C {lab_pin.sym} -1000 -690 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} -1000 -610 0 0 {name=l14 lab=VSS}
 C {gates/nand2.sym} -850 -650 0 0 {name=xarm_b wn=0.4u wp=0.45u}
+T {small NAND: armed latch} -890 -605 0 0 0.15 0.15 {}
 C {lab_pin.sym} -890 -660 0 0 {name=l15 lab=rst_b}
 C {lab_pin.sym} -890 -640 0 0 {name=l16 lab=armed}
 C {lab_pin.sym} -810 -650 0 1 {name=l17 lab=armed_b}
 C {lab_pin.sym} -850 -690 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} -850 -610 0 0 {name=l19 lab=VSS}
 C {gates/nand2.sym} -700 -650 0 0 {name=xgate wn=0.6u wp=0.6u}
+T {0.6/0.6: drives the two G buffers} -740 -605 0 0 0.15 0.15 {}
 C {lab_pin.sym} -740 -660 0 0 {name=l20 lab=CLK}
 C {lab_pin.sym} -740 -640 0 0 {name=l21 lab=armed}
 C {lab_pin.sym} -660 -650 0 1 {name=l22 lab=g_b}
 C {lab_pin.sym} -700 -690 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} -700 -610 0 0 {name=l24 lab=VSS}
 C {gates/inverter.sym} -550 -650 0 0 {name=xg wn=1u wp=1.5u l=0.13u}
+T {1/1.5: G fans out to 21 latches} -590 -605 0 0 0.15 0.15 {}
 C {lab_pin.sym} -590 -650 0 0 {name=l25 lab=g_b}
 C {lab_pin.sym} -510 -650 0 1 {name=l26 lab=G}
 C {lab_pin.sym} -550 -690 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} -550 -610 0 0 {name=l28 lab=VSS}
 T {21 latch gates} -440 -690 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -400 -650 0 0 {name=xgb wn=1u wp=1.5u l=0.13u}
+T {1/1.5: G_B fans out to 21 latches} -440 -605 0 0 0.15 0.15 {}
 C {lab_pin.sym} -440 -650 0 0 {name=l29 lab=G}
 C {lab_pin.sym} -360 -650 0 1 {name=l30 lab=GB}
 C {lab_pin.sym} -400 -690 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} -400 -610 0 0 {name=l32 lab=VSS}
 T {capture pulse width} -1400 -550 0 0 0.3 0.3 {}
 C {gates/inverter.sym} -1300 -450 0 0 {name=xpw1 wn=0.3u wp=0.45u l=0.13u}
+T {min, L 0.13: one gate delay sets the pulse} -1340 -405 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 -450 0 0 {name=l33 lab=G}
 C {lab_pin.sym} -1260 -450 0 1 {name=l34 lab=pw1}
 C {lab_pin.sym} -1300 -490 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} -1300 -410 0 0 {name=l36 lab=VSS}
 C {gates/inverter.sym} -1150 -450 0 0 {name=xpw2 wn=0.3u wp=0.45u l=0.13u}
+T {min: pulse width} -1190 -405 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 -450 0 0 {name=l37 lab=pw1}
 C {lab_pin.sym} -1110 -450 0 1 {name=l38 lab=pw2}
 C {lab_pin.sym} -1150 -490 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} -1150 -410 0 0 {name=l40 lab=VSS}
 C {gates/inverter.sym} -1000 -450 0 0 {name=xpw3 wn=0.3u wp=0.45u l=0.13u}
+T {min: pulse width} -1040 -405 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1040 -450 0 0 {name=l41 lab=pw2}
 C {lab_pin.sym} -960 -450 0 1 {name=l42 lab=rst_b}
 C {lab_pin.sym} -1000 -490 0 0 {name=l43 lab=VDD}
@@ -131,16 +141,19 @@ C {lab_pin.sym} -1000 -410 0 0 {name=l44 lab=VSS}
 T {access latch} -1400 -350 0 0 0.3 0.3 {}
 T {set straight from CLK, two gates ahead of G, because ACT starts the wake race} -1400 -320 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -1300 -250 0 0 {name=xce1 wn=0.3u wp=0.45u l=0.13u}
+T {min: CE buffer} -1340 -205 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 -250 0 0 {name=l45 lab=CE}
 C {lab_pin.sym} -1260 -250 0 1 {name=l46 lab=ce_b}
 C {lab_pin.sym} -1300 -290 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} -1300 -210 0 0 {name=l48 lab=VSS}
 C {gates/inverter.sym} -1150 -250 0 0 {name=xce2 wn=0.3u wp=0.45u l=0.13u}
+T {min: CE buffer} -1190 -205 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 -250 0 0 {name=l49 lab=ce_b}
 C {lab_pin.sym} -1110 -250 0 1 {name=l50 lab=ce_buf}
 C {lab_pin.sym} -1150 -290 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} -1150 -210 0 0 {name=l52 lab=VSS}
 C {gates/nand3.sym} -1000 -250 0 0 {name=xrun_set wn=0.5u wp=0.45u}
+T {NAND3 wn 0.5: stacked pull-down kept as fast as a NAND2} -1040 -205 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1040 -270 0 0 {name=l53 lab=CLK}
 C {lab_pin.sym} -1040 -250 0 0 {name=l54 lab=armed}
 C {lab_pin.sym} -1040 -230 0 0 {name=l55 lab=ce_buf}
@@ -148,24 +161,28 @@ C {lab_pin.sym} -960 -250 0 1 {name=l56 lab=run_set_b}
 C {lab_pin.sym} -1000 -290 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} -1000 -210 0 0 {name=l58 lab=VSS}
 C {gates/nand2.sym} -850 -250 0 0 {name=xrun_a wn=0.4u wp=0.45u}
+T {small NAND: run latch} -890 -205 0 0 0.15 0.15 {}
 C {lab_pin.sym} -890 -260 0 0 {name=l59 lab=run_set_b}
 C {lab_pin.sym} -890 -240 0 0 {name=l60 lab=run_nb}
 C {lab_pin.sym} -810 -250 0 1 {name=l61 lab=run}
 C {lab_pin.sym} -850 -290 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} -850 -210 0 0 {name=l63 lab=VSS}
 C {gates/nand2.sym} -700 -250 0 0 {name=xrun_b wn=0.4u wp=0.45u}
+T {small NAND: run latch} -740 -205 0 0 0.15 0.15 {}
 C {lab_pin.sym} -740 -260 0 0 {name=l64 lab=done_b}
 C {lab_pin.sym} -740 -240 0 0 {name=l65 lab=run}
 C {lab_pin.sym} -660 -250 0 1 {name=l66 lab=run_nb}
 C {lab_pin.sym} -700 -290 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} -700 -210 0 0 {name=l68 lab=VSS}
 C {gates/inverter.sym} -550 -250 0 0 {name=xrun_inv wn=0.8u wp=1.2u l=0.13u}
+T {0.8/1.2: taper to the ACT driver} -590 -205 0 0 0.15 0.15 {}
 C {lab_pin.sym} -590 -250 0 0 {name=l69 lab=run}
 C {lab_pin.sym} -510 -250 0 1 {name=l70 lab=run_b}
 C {lab_pin.sym} -550 -290 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} -550 -210 0 0 {name=l72 lab=VSS}
 T {predecoders, wake delay, replica, windows} -440 -290 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -400 -250 0 0 {name=xact wn=3u wp=4.5u l=0.13u}
+T {3/4.5: ACT drives four segctl gates and its wire} -440 -205 0 0 0.15 0.15 {}
 C {lab_pin.sym} -440 -250 0 0 {name=l73 lab=run_b}
 C {lab_pin.sym} -360 -250 0 1 {name=l74 lab=ACT}
 C {lab_pin.sym} -400 -290 0 0 {name=l75 lab=VDD}
@@ -173,6 +190,7 @@ C {lab_pin.sym} -400 -210 0 0 {name=l76 lab=VSS}
 T {input latches} -1400 -150 0 0 0.3 0.3 {}
 T {pulse latches, transparent for the capture pulse only} -1400 -120 0 0 0.2 0.2 {}
 C {gates/pulse_latch.sym} -1250 0 0 0 {name=xaddr[3:0] wn=0.8u wp=1.2u}
+T {0.8/1.2: address bits drive both predecoders} -1290 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1300 -20 0 0 {name=l77 lab=A3,A2,A1,A0}
 C {lab_pin.sym} -1300 10 0 0 {name=l78 lab=G}
 C {lab_pin.sym} -1300 30 0 0 {name=l79 lab=GB}
@@ -181,6 +199,7 @@ C {lab_pin.sym} -1200 10 0 1 {name=l81 lab=a_n3,a_n2,a_n1,a_n0}
 C {lab_pin.sym} -1250 -50 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} -1250 60 0 0 {name=l83 lab=VSS}
 C {gates/pulse_latch.sym} -1000 0 0 0 {name=xwrite wn=0.3u wp=0.45u}
+T {min: WE drives one gate} -1040 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1050 -20 0 0 {name=l84 lab=WE}
 C {lab_pin.sym} -1050 10 0 0 {name=l85 lab=G}
 C {lab_pin.sym} -1050 30 0 0 {name=l86 lab=GB}
@@ -189,6 +208,7 @@ C {lab_pin.sym} -950 10 0 1 {name=l88 lab=we_b}
 C {lab_pin.sym} -1000 -50 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} -1000 60 0 0 {name=l90 lab=VSS}
 C {gates/pulse_latch.sym} -750 0 0 0 {name=xdata[15:0] wn=0.3u wp=0.45u}
+T {min: each bit drives one write driver} -790 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} -800 -20 0 0 {name=l91 lab=D15,D14,D13,D12,D11,D10,D9,D8,D7,D6,D5,D4,D3,D2,D1,D0}
 C {lab_pin.sym} -800 10 0 0 {name=l92 lab=G}
 C {lab_pin.sym} -800 30 0 0 {name=l93 lab=GB}
@@ -199,31 +219,37 @@ C {lab_pin.sym} -750 60 0 0 {name=l97 lab=VSS}
 T {wake delay} -1400 150 0 0 0.3 0.3 {}
 T {long gates set the time the header has to lift the segment rail before WLEN} -1400 180 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -1300 250 0 0 {name=xwake1 wn=0.3u wp=0.45u l=0.35u}
+T {L 0.35: long gates give the header time before WLEN} -1340 295 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 250 0 0 {name=l98 lab=ACT}
 C {lab_pin.sym} -1260 250 0 1 {name=l99 lab=k1}
 C {lab_pin.sym} -1300 210 0 0 {name=l100 lab=VDD}
 C {lab_pin.sym} -1300 290 0 0 {name=l101 lab=VSS}
 C {gates/inverter.sym} -1150 250 0 0 {name=xwake2 wn=0.3u wp=0.45u l=0.35u}
+T {L 0.35: wake delay} -1190 295 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 250 0 0 {name=l102 lab=k1}
 C {lab_pin.sym} -1110 250 0 1 {name=l103 lab=k2}
 C {lab_pin.sym} -1150 210 0 0 {name=l104 lab=VDD}
 C {lab_pin.sym} -1150 290 0 0 {name=l105 lab=VSS}
 C {gates/inverter.sym} -1000 250 0 0 {name=xwake3 wn=0.3u wp=0.45u l=0.35u}
+T {L 0.35: wake delay} -1040 295 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1040 250 0 0 {name=l106 lab=k2}
 C {lab_pin.sym} -960 250 0 1 {name=l107 lab=k3}
 C {lab_pin.sym} -1000 210 0 0 {name=l108 lab=VDD}
 C {lab_pin.sym} -1000 290 0 0 {name=l109 lab=VSS}
 C {gates/inverter.sym} -850 250 0 0 {name=xwake4 wn=0.3u wp=0.45u l=0.35u}
+T {L 0.35: wake delay} -890 295 0 0 0.15 0.15 {}
 C {lab_pin.sym} -890 250 0 0 {name=l110 lab=k3}
 C {lab_pin.sym} -810 250 0 1 {name=l111 lab=k4}
 C {lab_pin.sym} -850 210 0 0 {name=l112 lab=VDD}
 C {lab_pin.sym} -850 290 0 0 {name=l113 lab=VSS}
 C {gates/inverter.sym} -700 250 0 0 {name=xwake5 wn=0.3u wp=0.45u l=0.35u}
+T {L 0.35: wake delay} -740 295 0 0 0.15 0.15 {}
 C {lab_pin.sym} -740 250 0 0 {name=l114 lab=k4}
 C {lab_pin.sym} -660 250 0 1 {name=l115 lab=k5}
 C {lab_pin.sym} -700 210 0 0 {name=l116 lab=VDD}
 C {lab_pin.sym} -700 290 0 0 {name=l117 lab=VSS}
 C {gates/inverter.sym} -550 250 0 0 {name=xwake6 wn=0.3u wp=0.45u l=0.35u}
+T {L 0.35: wake delay} -590 295 0 0 0.15 0.15 {}
 C {lab_pin.sym} -590 250 0 0 {name=l118 lab=k5}
 C {lab_pin.sym} -510 250 0 1 {name=l119 lab=run_d1}
 C {lab_pin.sym} -550 210 0 0 {name=l120 lab=VDD}
@@ -231,45 +257,54 @@ C {lab_pin.sym} -550 290 0 0 {name=l121 lab=VSS}
 T {replica bitline} -1400 350 0 0 0.3 0.3 {}
 T {cell-sized stacks discharge a bitline-like load, so SAE follows the cell current at the skewed corners} -1400 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 450 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5/0.13: refills the replica node while ACT is low} -1340 495 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1280 420 0 1 {name=l122 lab=VDD}
 C {lab_pin.sym} -1320 450 0 0 {name=l123 lab=ACT}
 C {lab_pin.sym} -1280 480 0 1 {name=l124 lab=rbl}
 C {lab_pin.sym} -1280 450 0 1 {name=l125 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1150 450 0 0 {name=M2 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PG of the cell, 0.15/0.4: replica current follows the cell} -1190 495 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1130 420 0 1 {name=l126 lab=rbl}
 C {lab_pin.sym} -1170 450 0 0 {name=l127 lab=run_d1}
 C {lab_pin.sym} -1130 480 0 1 {name=l128 lab=r1}
 C {lab_pin.sym} -1130 450 0 1 {name=l129 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1150 550 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PD of the cell, 0.3/0.13} -1190 595 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1130 520 0 1 {name=l130 lab=r1}
 C {lab_pin.sym} -1170 550 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} -1130 580 0 1 {name=l132 lab=VSS}
 C {lab_pin.sym} -1130 550 0 1 {name=l133 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 450 0 0 {name=M4 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second cell stack: doubles the current so a small MIM sets the time} -1040 495 0 0 0.15 0.15 {}
 C {lab_pin.sym} -980 420 0 1 {name=l134 lab=rbl}
 C {lab_pin.sym} -1020 450 0 0 {name=l135 lab=run_d1}
 C {lab_pin.sym} -980 480 0 1 {name=l136 lab=r2}
 C {lab_pin.sym} -980 450 0 1 {name=l137 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 550 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PD of the cell, 0.3/0.13} -1040 595 0 0 0.15 0.15 {}
 C {lab_pin.sym} -980 520 0 1 {name=l138 lab=r2}
 C {lab_pin.sym} -1020 550 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} -980 580 0 1 {name=l140 lab=VSS}
 C {lab_pin.sym} -980 550 0 1 {name=l141 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -850 500 0 0 {name=C1 model=cap_cmim w=3u l=2.7u m=1 spiceprefix=X}
+T {3 x 2.7 um MIM, about 12 fF: with two cell currents, the replica trips when the bitline split has reached its target} -890 545 0 0 0.15 0.15 {}
 C {lab_pin.sym} -850 470 0 0 {name=l142 lab=rbl}
 C {lab_pin.sym} -850 530 0 0 {name=l143 lab=VSS}
 C {gates/inverter.sym} -700 500 0 0 {name=xrep wn=0.3u wp=0.45u l=0.13u}
+T {min: senses the replica node} -740 545 0 0 0.15 0.15 {}
 C {lab_pin.sym} -740 500 0 0 {name=l144 lab=rbl}
 C {lab_pin.sym} -660 500 0 1 {name=l145 lab=rep}
 C {lab_pin.sym} -700 460 0 0 {name=l146 lab=VDD}
 C {lab_pin.sym} -700 540 0 0 {name=l147 lab=VSS}
 C {gates/inverter.sym} -550 500 0 0 {name=xrep_b wn=0.3u wp=0.45u l=0.13u}
+T {min: replica done} -590 545 0 0 0.15 0.15 {}
 C {lab_pin.sym} -590 500 0 0 {name=l148 lab=rep}
 C {lab_pin.sym} -510 500 0 1 {name=l149 lab=rep_b}
 C {lab_pin.sym} -550 460 0 0 {name=l150 lab=VDD}
 C {lab_pin.sym} -550 540 0 0 {name=l151 lab=VSS}
 T {wordline window} -1400 650 0 0 0.3 0.3 {}
 C {gates/nand3.sym} -1300 750 0 0 {name=xwlen wn=0.5u wp=0.45u}
+T {NAND3 wn 0.5: window gate} -1340 795 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 730 0 0 {name=l152 lab=ACT}
 C {lab_pin.sym} -1340 750 0 0 {name=l153 lab=run_d1}
 C {lab_pin.sym} -1340 770 0 0 {name=l154 lab=rep_b}
@@ -277,48 +312,57 @@ C {lab_pin.sym} -1260 750 0 1 {name=l155 lab=wlen_b}
 C {lab_pin.sym} -1300 710 0 0 {name=l156 lab=VDD}
 C {lab_pin.sym} -1300 790 0 0 {name=l157 lab=VSS}
 C {gates/inverter.sym} -1150 750 0 0 {name=xwlen1 wn=0.3u wp=0.45u l=0.13u}
+T {min: first of the taper} -1190 795 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 750 0 0 {name=l158 lab=wlen_b}
 C {lab_pin.sym} -1110 750 0 1 {name=l159 lab=wl1}
 C {lab_pin.sym} -1150 710 0 0 {name=l160 lab=VDD}
 C {lab_pin.sym} -1150 790 0 0 {name=l161 lab=VSS}
 C {gates/inverter.sym} -1000 750 0 0 {name=xwlen2 wn=0.8u wp=1.2u l=0.13u}
+T {0.8/1.2: taper x2.7} -1040 795 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1040 750 0 0 {name=l162 lab=wl1}
 C {lab_pin.sym} -960 750 0 1 {name=l163 lab=wl2}
 C {lab_pin.sym} -1000 710 0 0 {name=l164 lab=VDD}
 C {lab_pin.sym} -1000 790 0 0 {name=l165 lab=VSS}
 T {16 wordline drivers} -890 710 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -850 750 0 0 {name=xwlen3 wn=2u wp=3u l=0.13u}
+T {2/3: WLEN drives 16 wordline drivers} -890 795 0 0 0.15 0.15 {}
 C {lab_pin.sym} -890 750 0 0 {name=l166 lab=wl2}
 C {lab_pin.sym} -810 750 0 1 {name=l167 lab=WLEN}
 C {lab_pin.sym} -850 710 0 0 {name=l168 lab=VDD}
 C {lab_pin.sym} -850 790 0 0 {name=l169 lab=VSS}
 T {sense enable} -1400 850 0 0 0.3 0.3 {}
 C {gates/inverter.sym} -1300 950 0 0 {name=xend1 wn=0.3u wp=0.45u l=0.4u}
+T {L 0.4: wordline end delay} -1340 995 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 950 0 0 {name=l170 lab=rep}
 C {lab_pin.sym} -1260 950 0 1 {name=l171 lab=e1}
 C {lab_pin.sym} -1300 910 0 0 {name=l172 lab=VDD}
 C {lab_pin.sym} -1300 990 0 0 {name=l173 lab=VSS}
 C {gates/inverter.sym} -1150 950 0 0 {name=xend2 wn=0.3u wp=0.45u l=0.4u}
+T {L 0.4: wordline end delay} -1190 995 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 950 0 0 {name=l174 lab=e1}
 C {lab_pin.sym} -1110 950 0 1 {name=l175 lab=e2}
 C {lab_pin.sym} -1150 910 0 0 {name=l176 lab=VDD}
 C {lab_pin.sym} -1150 990 0 0 {name=l177 lab=VSS}
 C {gates/inverter.sym} -1000 950 0 0 {name=xend3 wn=0.3u wp=0.45u l=0.4u}
+T {L 0.4: wordline end delay} -1040 995 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1040 950 0 0 {name=l178 lab=e2}
 C {lab_pin.sym} -960 950 0 1 {name=l179 lab=e3}
 C {lab_pin.sym} -1000 910 0 0 {name=l180 lab=VDD}
 C {lab_pin.sym} -1000 990 0 0 {name=l181 lab=VSS}
 C {gates/inverter.sym} -850 950 0 0 {name=xend4 wn=0.3u wp=0.45u l=0.4u}
+T {L 0.4: wordline end delay} -890 995 0 0 0.15 0.15 {}
 C {lab_pin.sym} -890 950 0 0 {name=l182 lab=e3}
 C {lab_pin.sym} -810 950 0 1 {name=l183 lab=e4}
 C {lab_pin.sym} -850 910 0 0 {name=l184 lab=VDD}
 C {lab_pin.sym} -850 990 0 0 {name=l185 lab=VSS}
 C {gates/inverter.sym} -700 950 0 0 {name=xend5 wn=0.3u wp=0.45u l=0.4u}
+T {L 0.4: wordline end delay} -740 995 0 0 0.15 0.15 {}
 C {lab_pin.sym} -740 950 0 0 {name=l186 lab=e4}
 C {lab_pin.sym} -660 950 0 1 {name=l187 lab=end_b}
 C {lab_pin.sym} -700 910 0 0 {name=l188 lab=VDD}
 C {lab_pin.sym} -700 990 0 0 {name=l189 lab=VSS}
 C {gates/nand3.sym} -1300 1100 0 0 {name=xsae wn=0.5u wp=0.45u}
+T {NAND3 wn 0.5: SAE window gate} -1340 1145 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 1080 0 0 {name=l190 lab=we_b}
 C {lab_pin.sym} -1340 1100 0 0 {name=l191 lab=rep}
 C {lab_pin.sym} -1340 1120 0 0 {name=l192 lab=end_b}
@@ -326,17 +370,20 @@ C {lab_pin.sym} -1260 1100 0 1 {name=l193 lab=sae_b}
 C {lab_pin.sym} -1300 1060 0 0 {name=l194 lab=VDD}
 C {lab_pin.sym} -1300 1140 0 0 {name=l195 lab=VSS}
 C {gates/inverter.sym} -1150 1100 0 0 {name=xsae1 wn=0.4u wp=0.6u l=0.13u}
+T {0.4/0.6: taper} -1190 1145 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 1100 0 0 {name=l196 lab=sae_b}
 C {lab_pin.sym} -1110 1100 0 1 {name=l197 lab=sa1}
 C {lab_pin.sym} -1150 1060 0 0 {name=l198 lab=VDD}
 C {lab_pin.sym} -1150 1140 0 0 {name=l199 lab=VSS}
 C {gates/inverter.sym} -1000 1100 0 0 {name=xsae2 wn=1.2u wp=1.8u l=0.13u}
+T {1.2/1.8: taper x3} -1040 1145 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1040 1100 0 0 {name=l200 lab=sa1}
 C {lab_pin.sym} -960 1100 0 1 {name=l201 lab=sa2}
 C {lab_pin.sym} -1000 1060 0 0 {name=l202 lab=VDD}
 C {lab_pin.sym} -1000 1140 0 0 {name=l203 lab=VSS}
 T {16 sense amplifiers} -890 1060 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -850 1100 0 0 {name=xsae3 wn=3u wp=4.5u l=0.13u}
+T {3/4.5: SAE drives 16 sense amplifier tails} -890 1145 0 0 0.15 0.15 {}
 C {lab_pin.sym} -890 1100 0 0 {name=l204 lab=sa2}
 C {lab_pin.sym} -810 1100 0 1 {name=l205 lab=SAE}
 C {lab_pin.sym} -850 1060 0 0 {name=l206 lab=VDD}
@@ -344,21 +391,25 @@ C {lab_pin.sym} -850 1140 0 0 {name=l207 lab=VSS}
 T {write window} -1400 1200 0 0 0.3 0.3 {}
 T {WEP outlasts the wordline, so the bitline is still held low while the cell closes} -1400 1230 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -1300 1300 0 0 {name=xhold1 wn=0.3u wp=0.45u l=0.13u}
+T {min: write hold after the wordline} -1340 1345 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 1300 0 0 {name=l208 lab=rep}
 C {lab_pin.sym} -1260 1300 0 1 {name=l209 lab=w1}
 C {lab_pin.sym} -1300 1260 0 0 {name=l210 lab=VDD}
 C {lab_pin.sym} -1300 1340 0 0 {name=l211 lab=VSS}
 C {gates/inverter.sym} -1150 1300 0 0 {name=xhold2 wn=0.3u wp=0.45u l=0.13u}
+T {min: write hold} -1190 1345 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 1300 0 0 {name=l212 lab=w1}
 C {lab_pin.sym} -1110 1300 0 1 {name=l213 lab=w2}
 C {lab_pin.sym} -1150 1260 0 0 {name=l214 lab=VDD}
 C {lab_pin.sym} -1150 1340 0 0 {name=l215 lab=VSS}
 C {gates/inverter.sym} -1000 1300 0 0 {name=xhold3 wn=0.3u wp=0.45u l=0.13u}
+T {min: write hold} -1040 1345 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1040 1300 0 0 {name=l216 lab=w2}
 C {lab_pin.sym} -960 1300 0 1 {name=l217 lab=rep2_b}
 C {lab_pin.sym} -1000 1260 0 0 {name=l218 lab=VDD}
 C {lab_pin.sym} -1000 1340 0 0 {name=l219 lab=VSS}
 C {gates/nand3.sym} -1300 1450 0 0 {name=xwep wn=0.5u wp=0.45u}
+T {NAND3 wn 0.5: write window gate} -1340 1495 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 1430 0 0 {name=l220 lab=ACT}
 C {lab_pin.sym} -1340 1450 0 0 {name=l221 lab=run_d1}
 C {lab_pin.sym} -1340 1470 0 0 {name=l222 lab=rep2_b}
@@ -366,41 +417,48 @@ C {lab_pin.sym} -1260 1450 0 1 {name=l223 lab=wep_wb}
 C {lab_pin.sym} -1300 1410 0 0 {name=l224 lab=VDD}
 C {lab_pin.sym} -1300 1490 0 0 {name=l225 lab=VSS}
 C {gates/nor2.sym} -1150 1450 0 0 {name=xwep_n wn=0.3u wp=0.9u}
+T {NOR2, wp 0.9: stacked PMOS doubled} -1190 1495 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 1440 0 0 {name=l226 lab=wep_wb}
 C {lab_pin.sym} -1190 1460 0 0 {name=l227 lab=we_b}
 C {lab_pin.sym} -1110 1450 0 1 {name=l228 lab=wep_n}
 C {lab_pin.sym} -1150 1410 0 0 {name=l229 lab=VDD}
 C {lab_pin.sym} -1150 1490 0 0 {name=l230 lab=VSS}
 C {gates/inverter.sym} -1000 1450 0 0 {name=xwep1 wn=0.5u wp=0.75u l=0.13u}
+T {0.5/0.75: taper} -1040 1495 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1040 1450 0 0 {name=l231 lab=wep_n}
 C {lab_pin.sym} -960 1450 0 1 {name=l232 lab=we1}
 C {lab_pin.sym} -1000 1410 0 0 {name=l233 lab=VDD}
 C {lab_pin.sym} -1000 1490 0 0 {name=l234 lab=VSS}
 T {16 write drivers} -890 1410 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -850 1450 0 0 {name=xwep2 wn=1.5u wp=2.25u l=0.13u}
+T {1.5/2.25: WEP drives 16 write driver feet} -890 1495 0 0 0.15 0.15 {}
 C {lab_pin.sym} -890 1450 0 0 {name=l235 lab=we1}
 C {lab_pin.sym} -810 1450 0 1 {name=l236 lab=WEP}
 C {lab_pin.sym} -850 1410 0 0 {name=l237 lab=VDD}
 C {lab_pin.sym} -850 1490 0 0 {name=l238 lab=VSS}
 T {precharge} -1400 1550 0 0 0.3 0.3 {}
 C {gates/nand2.sym} -1300 1650 0 0 {name=xpch wn=0.4u wp=0.45u}
+T {small NAND: precharge window} -1340 1695 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 1640 0 0 {name=l239 lab=ACT}
 C {lab_pin.sym} -1340 1660 0 0 {name=l240 lab=end_b}
 C {lab_pin.sym} -1260 1650 0 1 {name=l241 lab=pch_n}
 C {lab_pin.sym} -1300 1610 0 0 {name=l242 lab=VDD}
 C {lab_pin.sym} -1300 1690 0 0 {name=l243 lab=VSS}
 C {gates/inverter.sym} -1150 1650 0 0 {name=xpch1 wn=0.6u wp=0.9u l=0.13u}
+T {0.6/0.9: taper} -1190 1695 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 1650 0 0 {name=l244 lab=pch_n}
 C {lab_pin.sym} -1110 1650 0 1 {name=l245 lab=pc1}
 C {lab_pin.sym} -1150 1610 0 0 {name=l246 lab=VDD}
 C {lab_pin.sym} -1150 1690 0 0 {name=l247 lab=VSS}
 C {gates/inverter.sym} -1000 1650 0 0 {name=xpch2 wn=1.5u wp=2.25u l=0.13u}
+T {1.5/2.25: taper} -1040 1695 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1040 1650 0 0 {name=l248 lab=pc1}
 C {lab_pin.sym} -960 1650 0 1 {name=l249 lab=pc2}
 C {lab_pin.sym} -1000 1610 0 0 {name=l250 lab=VDD}
 C {lab_pin.sym} -1000 1690 0 0 {name=l251 lab=VSS}
 T {16 precharges} -890 1610 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -850 1650 0 0 {name=xpch3 wn=3u wp=4.5u l=0.13u}
+T {3/4.5: PCH_B drives 16 precharge columns} -890 1695 0 0 0.15 0.15 {}
 C {lab_pin.sym} -890 1650 0 0 {name=l252 lab=pc2}
 C {lab_pin.sym} -810 1650 0 1 {name=l253 lab=PCH_B}
 C {lab_pin.sym} -850 1610 0 0 {name=l254 lab=VDD}
@@ -408,21 +466,25 @@ C {lab_pin.sym} -850 1690 0 0 {name=l255 lab=VSS}
 T {end of cycle} -1400 1750 0 0 0.3 0.3 {}
 T {the bitlines recover during this delay before ACT falls} -1400 1780 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -1300 1850 0 0 {name=xdone1 wn=0.3u wp=0.45u l=0.4u}
+T {L 0.4: done delay after the window} -1340 1895 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 1850 0 0 {name=l256 lab=end_b}
 C {lab_pin.sym} -1260 1850 0 1 {name=l257 lab=f1}
 C {lab_pin.sym} -1300 1810 0 0 {name=l258 lab=VDD}
 C {lab_pin.sym} -1300 1890 0 0 {name=l259 lab=VSS}
 C {gates/inverter.sym} -1150 1850 0 0 {name=xdone2 wn=0.3u wp=0.45u l=0.4u}
+T {L 0.4: done delay} -1190 1895 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 1850 0 0 {name=l260 lab=f1}
 C {lab_pin.sym} -1110 1850 0 1 {name=l261 lab=f2}
 C {lab_pin.sym} -1150 1810 0 0 {name=l262 lab=VDD}
 C {lab_pin.sym} -1150 1890 0 0 {name=l263 lab=VSS}
 C {gates/inverter.sym} -1000 1850 0 0 {name=xdone3 wn=0.3u wp=0.45u l=0.4u}
+T {L 0.4: done delay} -1040 1895 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1040 1850 0 0 {name=l264 lab=f2}
 C {lab_pin.sym} -960 1850 0 1 {name=l265 lab=f3}
 C {lab_pin.sym} -1000 1810 0 0 {name=l266 lab=VDD}
 C {lab_pin.sym} -1000 1890 0 0 {name=l267 lab=VSS}
 C {gates/inverter.sym} -850 1850 0 0 {name=xdone4 wn=0.3u wp=0.45u l=0.4u}
+T {L 0.4: done delay} -890 1895 0 0 0.15 0.15 {}
 C {lab_pin.sym} -890 1850 0 0 {name=l268 lab=f3}
 C {lab_pin.sym} -810 1850 0 1 {name=l269 lab=done_b}
 C {lab_pin.sym} -850 1810 0 0 {name=l270 lab=VDD}

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by people who had no part in it and who
-worked concrete cases through it by hand. A second reading of the plan and the specification
-added the case at the end of the table. Each case is covered by a run, whose result is given
+The findings below were raised on the plan before any circuit existed, each a concrete case
+worked through the plan by hand; a second reading of the plan and the specification added the
+case at the end of the table. Each case is covered by a run, whose result is given
 as it stands at the typical corner unless the row says otherwise. Rows marked "pending" are on
 signoff/pending with their reason.
 
@@ -73,7 +73,8 @@ signoff/pending with their reason.
      - serious
      - The split is taken from a one-cell leakage run at ff, 85 C, and the NMOS share is cut
        with a longer L.
-     - ``cell_leak`` one-cell breakdown, and ``leak``: row ``retention_ratio``.
+     - ``cell_leak`` one-cell breakdown at ff, 85 C, 1.32 V against 0.65 V: project row
+       ``cell_retention_split``; and ``leak``: row ``retention_ratio``.
    * - Read SNM was measured at a cell rail that a waking read never has.
      - serious
      - The read SNM testbench also prints the figure with the cell rail at 90 % of 1.08 V.

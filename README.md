@@ -40,7 +40,57 @@ for eight cycles after its last access. Only sg13_lv devices are used, over 1.08
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/linebuf.toml -j 7` on 2026-12-24, every one simulated on the
+schematic netlists (no layout is drawn or extracted yet, and the read-failure model is not
+written). Corners as the lock gives them: tt 1.20 V 27 C; ss 1.08 V -40 C; ff 1.32 V 85 C;
+sf 1.08 V -40 C; fs 1.08 V 85 C. SNM rows are mean minus 3 sigma of 100 mismatch samples,
+sa_offset the sigma of 50.
+
+| Row | Limit | tt | ss | ff | sf | fs | Run | Source |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | >= 512 bits | 512 | | | | | pattern | schematic |
+| function_corners | >= 512 bits | 512 | 512 | 512 | 512 | 512 | pattern | schematic |
+| pattern_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | pattern | schematic |
+| read_access | <= 4.0 ns | 1.783 | 2.684 | 1.362 | 2.129 | 2.313 | access | schematic; the lock asks for the extracted column (pending) |
+| wake_before_wordline | >= 0 ps | 372.3 | 439.0 | 336.3 | 422.9 | 494.0 | access | schematic |
+| read_snm | >= 100 mV | 210.5 | 213.3 | 202.9 | 224.2 | 192.5 | snm_read | schematic |
+| hold_snm | >= 80 mV | 224.4 | 226.6 | 222.8 | 259.8 | 189.3 | snm_hold | schematic |
+| retention_ratio | <= 45 % | | | 28.19 | | | leak | schematic |
+| power | <= 0.3 mW | 0.2236 | | | | | power | schematic; keepalive's own power not in it yet (pending) |
+| model_agreement | <= 15 % | not measured | | | | | none yet | model not written (pending) |
+| sa_offset (stretch) | <= 10 mV | 6.99 | 6.96 | 8.13 | 6.82 | 7.00 | sa_offset | column schematic; the lock asks for the extracted column |
+| read_fail_probability (stretch) | <= 1e-6 | not measured | | | | | none yet | model not written (pending) |
+| keepalive_bench | <= 0 | not measured | | | | | none yet | pending |
+| keepalive_reset | <= 0 | not measured | | | | | none yet | pending |
+| keepalive_route | <= 0 | not measured | | | | | none yet | pending |
+| keepalive_setup | >= 0 ns | not measured | | | | | none yet | pending |
+| keepalive_hold | >= 0 ns | not measured | | | | | none yet | pending |
+
+The project's own rows from the design review, same run, schematic:
+
+| Row | Limit | tt | ss | ff | sf | fs | Run |
+|---|---|---|---|---|---|---|---|
+| retention_hold | >= 20 ns | 46.72 | 44.58 | 47.53 | 47.01 | 46.21 | pattern |
+| read_toggles | >= 16 bits | 16 | 16 | 16 | 16 | 16 | pattern |
+| access_read_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | access |
+| sense_split | >= 100 mV | 375.9 | 358.4 | 372.9 | 300.9 | 374.4 | access |
+| cell_retention_split | <= 45 % | | | 37.62 | | | cell_leak |
+| retention_rails | <= 50 mV | 0.006 | 0.0002 | 0.242 | 0.0003 | 0.202 | leak |
+| read_snm_waking | >= 100 mV | 136.3 | 129.1 | 137.6 | 147.0 | 124.6 | snm_read |
+| powerup_wordlines | <= 100 mV | 0.0002 | 0.0004 | 0.0067 | -0.016 | 0.0004 | powerup (value printed by the deck; judged by the next run) |
+| powerup_precharge | <= 100 mV | 0.0001 | 0.00002 | 0.004 | 0.0001 | 0.0003 | powerup |
+| powerup_headers | >= 80 % | 99.998 | 100.0 | 99.993 | 100.0 | 99.997 | powerup |
+| powerup_sense | >= 80 % | 100 | 100 | 100 | 100 | 100 | powerup |
+| second_edge_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | second_edge |
+| second_edge_bits | >= 64 bits | 64 | 64 | 64 | 64 | 64 | second_edge |
+
+The wake margin is the smallest of eight accesses from retention: word 15 after word 14 and
+word 0 after word 15, each as a read and a write, with SLEEP high and low. Word 0 after word
+15 is the smaller of the two reads at every corner (388.9 against 575.9 ps at tt, 336.3
+against 474.3 ps at ff), since both segment bits must fall before S[0] rises.
+
+The pattern bench took 15.5 minutes of wall time at tt in that run, on one core while six
+other benches shared the machine's eight. CI (`.ci/run` on a clean clone) took CI_WALL.
 
 ## Running it
 

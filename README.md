@@ -40,7 +40,8 @@ for eight cycles after its last access. Only sg13_lv devices are used, over 1.08
 
 ## Results
 
-Figures from `signoff run signoff/linebuf.toml -j 7` on 2026-12-24, every one simulated on the
+Figures from `signoff run signoff/linebuf.toml -j 7` on 2026-12-24 (powerup_wordlines from
+CI's run of the same day, since that row's unit was declared between the two), every one simulated on the
 schematic netlists (no layout is drawn or extracted yet, and the read-failure model is not
 written). Corners as the lock gives them: tt 1.20 V 27 C; ss 1.08 V -40 C; ff 1.32 V 85 C;
 sf 1.08 V -40 C; fs 1.08 V 85 C. SNM rows are mean minus 3 sigma of 100 mismatch samples,
@@ -77,7 +78,7 @@ The project's own rows from the design review, same run, schematic:
 | cell_retention_split | <= 45 % | | | 37.62 | | | cell_leak |
 | retention_rails | <= 50 mV | 0.006 | 0.0002 | 0.242 | 0.0003 | 0.202 | leak |
 | read_snm_waking | >= 100 mV | 136.3 | 129.1 | 137.6 | 147.0 | 124.6 | snm_read |
-| powerup_wordlines | <= 100 mV | 0.0002 | 0.0004 | 0.0067 | -0.016 | 0.0004 | powerup (value printed by the deck; judged by the next run) |
+| powerup_wordlines | <= 100 mV | 0.0002 | 0.0004 | 0.0067 | -0.016 | 0.0004 | powerup |
 | powerup_precharge | <= 100 mV | 0.0001 | 0.00002 | 0.004 | 0.0001 | 0.0003 | powerup |
 | powerup_headers | >= 80 % | 99.998 | 100.0 | 99.993 | 100.0 | 99.997 | powerup |
 | powerup_sense | >= 80 % | 100 | 100 | 100 | 100 | 100 | powerup |
@@ -90,7 +91,9 @@ word 0 after word 15, each as a read and a write, with SLEEP high and low. Word 
 against 474.3 ps at ff), since both segment bits must fall before S[0] rises.
 
 The pattern bench took 15.5 minutes of wall time at tt in that run, on one core while six
-other benches shared the machine's eight. CI (`.ci/run` on a clean clone) took CI_WALL.
+other benches shared the machine's eight. CI (`.ci/run` on a clean clone of
+main at commit df37065, eight cores, signoff's own parallelism) took 21 min 40 s and ended in
+SIGNOFF OPEN, with the same figures as the table.
 
 ## Running it
 

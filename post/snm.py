@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import read_columns  # noqa: E402
+
 MIN_POINTS = 20
 FORCE_TOLERANCE = 0.005
 
@@ -20,32 +23,7 @@ def read_curve(path):
 
     The file holds the columns sweep, v(qb), v(q) under one header line.
     """
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise CurveError(f"{path}: {error.strerror}") from error
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            if number == 1:
-                continue
-            raise CurveError(f"{path}:{number}: not a number: {line.strip()}")
-        if len(values) != 3:
-            raise CurveError(f"{path}:{number}: expected 3 columns, found {len(values)}")
-        rows.append(values)
-
-    if len(rows) < MIN_POINTS:
-        raise CurveError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise CurveError(f"{path}: values that are not finite")
+    data = read_columns(path, 3, error=CurveError, header=True, least=MIN_POINTS)
     return data[:, 0], (data[:, 1], data[:, 2])
 
 

@@ -9,34 +9,43 @@ class WaveError(ValueError):
     pass
 
 
+def read_columns(path, columns, error=WaveError, header=False, least=2):
+    """Rows of `columns` numbers from a wrdata file, as an array; a first line that is not
+    numeric is skipped when `header` is set, and any other such line fails with `error`."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as failure:
+        raise error(f"{path}: {failure.strerror}") from failure
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            if header and number == 1:
+                continue
+            raise error(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+        if len(values) != columns:
+            raise error(f"{path}:{number}: expected {columns} columns, found {len(values)}")
+        rows.append(values)
+    if len(rows) < least:
+        raise error(f"{path}: {len(rows)} points, at least {least} needed")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise error(f"{path}: values that are not finite")
+    return data
+
+
 class Waves:
     """Named signals on one time axis, read from a wrdata file of (time, value) column pairs."""
 
     def __init__(self, path, names):
-        try:
-            with open(path) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise WaveError(f"{path}: {error.strerror}") from error
-
-        rows = []
-        for number, line in enumerate(text.splitlines(), 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise WaveError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-            if len(values) != 2 * len(names):
-                raise WaveError(f"{path}:{number}: {len(values)} columns, {2 * len(names)} expected")
-            rows.append(values)
-        if len(rows) < 2:
-            raise WaveError(f"{path}: no waveform")
-
-        data = np.array(rows)
-        if not np.all(np.isfinite(data)):
-            raise WaveError(f"{path}: values that are not finite")
+        data = read_columns(path, 2 * len(names))
         self.time = data[:, 0]
         if np.any(np.diff(self.time) < 0):
             raise WaveError(f"{path}: time runs backwards")

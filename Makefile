@@ -8,10 +8,12 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/rtl/keepalive_cosim.vvp
+VENV := build/venv
+GDS := build/gds/column.gds
 
-.PHONY: all netlists rtl test pattern clean
+.PHONY: all netlists rtl layout png venv test pattern rules clean
 
-all: netlists rtl
+all: netlists rtl layout venv
 
 netlists: $(NETLISTS)
 
@@ -25,16 +27,37 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/gates/*)
 		--tcl 'set undo_type memory; set top_is_subckt 1' $*.sch >$(CURDIR)/build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlist/$*.log; exit 1; }
 
+layout: $(GDS)
+
+# the kit's PCells load from KLAYOUT_PATH
+$(GDS): layout/column.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r $< >build/gds/column.log 2>&1 || { cat build/gds/column.log; exit 1; }
+	@test -s $@ || { echo "klayout wrote no $@"; cat build/gds/column.log; exit 1; }
+
+png: $(GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r layout/png.py
+
 $(COSIM): rtl/keepalive.sv rtl/keepalive_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# the post scripts and the tests run in the project's own environment, with pinned packages
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
 test: all
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
-	$(PYTHON) -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q tests
 
 pattern: all
 	signoff sim signoff/linebuf.toml pattern --corner tt
+
+rules: venv
+	$(VENV)/bin/python layout/rules.py build/gds/column.gds
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ linebuf access: reads and writes from retention, word 15 then word 0, SLEEP high
 .include ../spice/column.spice
 .include ../spice/linebuf.spice
 .include pins.spice
-.include checkerboard.ic
+.include start_state.ic
 
 .param vdd=1.2 vret=0.65
 .option reltol=1e-3
@@ -22,7 +22,9 @@ linebuf access: reads and writes from retention, word 15 then word 0, SLEEP high
 * supplies
 vdd VDD 0 {vdd}
 vdda VDDA 0 {vdd}
-vret VRET 0 {vret}
+* the retention regulator's output impedance, which takes the charge of each rail going to sleep
+vret VRET_SOURCE 0 {vret}
+rvret VRET_SOURCE VRET 100
 vbench VBENCH 0 {vdd}
 
 * stimulus
@@ -78,4 +80,5 @@ wrdata access.txt v(CLK) v(SLEEP) v(WE) v(A3) v(A2) v(A1) v(A0) v(mark) v(xdut.S
 + v(xdut.BLB11) v(xdut.BLB10) v(xdut.BLB9) v(xdut.BLB8) v(xdut.BLB7) v(xdut.BLB6) v(xdut.BLB5)
 + v(xdut.BLB4) v(xdut.BLB3) v(xdut.BLB2) v(xdut.BLB1) v(xdut.BLB0)
 .endc
+.include start_check.spice
 .end

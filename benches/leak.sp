@@ -14,7 +14,7 @@ linebuf leak: cell-supply current with all four segments awake and in retention,
 .include ../spice/column.spice
 .include ../spice/linebuf.spice
 .include pins.spice
-.include checkerboard.ic
+.include start_state.ic
 
 .param vdd=1.2 vret=0.65
 .option reltol=1e-3
@@ -22,7 +22,9 @@ linebuf leak: cell-supply current with all four segments awake and in retention,
 * supplies
 vdd VDD 0 {vdd}
 vdda VDDA 0 {vdd}
-vret VRET 0 {vret}
+* the retention regulator's output impedance, which takes the charge of each rail going to sleep
+vret VRET_SOURCE 0 {vret}
+rvret VRET_SOURCE VRET 100
 vbench VBENCH 0 {vdd}
 
 * stimulus
@@ -88,6 +90,16 @@ meas tran rail1 max offset1 from=$&retention_start to=$&retention_stop
 meas tran rail0 max offset0 from=$&retention_start to=$&retention_stop
 let rail = 1000 * vecmax(vecmax(rail3, rail2), vecmax(rail1, rail0))
 
+* the macro by supply, VDD carrying the bitlines and the periphery
+let total_active = vdd_active + active
+let total_retention = vdd_retention + retention
+let total_ratio = 100 * total_retention / total_active
+
+* what VRET takes from the rails as they go to sleep, SLEEP high to the retention window
+let sink_vret = (i(vret) + abs(i(vret))) / 2
+meas tran vret_sink_peak max sink_vret from=$&active_stop to=$&retention_start
+meas tran vret_sink_charge integ sink_vret from=$&active_stop to=$&retention_start
+
 let ua = 1e6
 let print_active = active * ua
 let print_retention = retention * ua
@@ -107,5 +119,15 @@ echo "vdd_retention_ua = $&print_vdd_retention"
 echo "vdda_retention_ua = $&print_vdda_retention"
 echo "vret_retention_ua = $&print_vret_retention"
 echo "rail_offset_mv = $&rail"
+let print_total_active = total_active * ua
+let print_total_retention = total_retention * ua
+let print_sink_peak = vret_sink_peak * ua
+let print_sink_charge = vret_sink_charge * 1e15
+echo "total_active_ua = $&print_total_active"
+echo "total_retention_ua = $&print_total_retention"
+echo "total_ratio_pct = $&total_ratio"
+echo "vret_sink_peak_ua = $&print_sink_peak"
+echo "vret_sink_fc = $&print_sink_charge"
 .endc
+.include start_check.spice
 .end

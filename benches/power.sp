@@ -14,7 +14,7 @@ linebuf power: 100 MHz, each word written and read back, data alternating, 10 fF
 .include ../spice/column.spice
 .include ../spice/linebuf.spice
 .include pins.spice
-.include checkerboard.ic
+.include start_state.ic
 
 .param vdd=1.2 vret=0.65
 .option reltol=1e-3
@@ -22,7 +22,9 @@ linebuf power: 100 MHz, each word written and read back, data alternating, 10 fF
 * supplies
 vdd VDD 0 {vdd}
 vdda VDDA 0 {vdd}
-vret VRET 0 {vret}
+* the retention regulator's output impedance, which takes the charge of each rail going to sleep
+vret VRET_SOURCE 0 {vret}
+rvret VRET_SOURCE VRET 100
 vbench VBENCH 0 {vdd}
 
 * stimulus
@@ -73,4 +75,5 @@ let window = 1e9 * (window_stop - window_start)
 echo "power_mw = $&total"
 echo "window_ns = $&window"
 .endc
+.include start_check.spice
 .end

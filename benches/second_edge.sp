@@ -14,7 +14,7 @@ linebuf second edge: a runt CLK rise 0.8 ns into a write and into a read
 .include ../spice/column.spice
 .include ../spice/linebuf.spice
 .include pins.spice
-.include checkerboard.ic
+.include start_state.ic
 
 .param vdd=1.2 vret=0.65
 .option reltol=1e-3
@@ -22,7 +22,9 @@ linebuf second edge: a runt CLK rise 0.8 ns into a write and into a read
 * supplies
 vdd VDD 0 {vdd}
 vdda VDDA 0 {vdd}
-vret VRET 0 {vret}
+* the retention regulator's output impedance, which takes the charge of each rail going to sleep
+vret VRET_SOURCE 0 {vret}
+rvret VRET_SOURCE VRET 100
 vbench VBENCH 0 {vdd}
 
 * stimulus
@@ -64,4 +66,5 @@ wrdata second_edge.txt v(CLK) v(SLEEP) v(mark) v(w15) v(w14) v(w13) v(w12) v(w11
 + v(Q8) v(Q7) v(Q6) v(Q5) v(Q4) v(Q3) v(Q2) v(Q1) v(Q0) v(xdut.VVDD3) v(xdut.VVDD2) v(xdut.VVDD1)
 + v(xdut.VVDD0) v(xdut.HDR_B3) v(xdut.HDR_B2) v(xdut.HDR_B1) v(xdut.HDR_B0)
 .endc
+.include start_check.spice
 .end

@@ -48,7 +48,7 @@ cvvdd vvdd vss 32f
 chdr_b hdr_b vss 10f
 
 * retention switch
-xretention vvdd retg vret vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xretention vvdd retg vret vdda sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 
 * gate drivers
 * RETG rises 200 ps before HDR_B falls, as break-before-make requires.

@@ -1,4 +1,4 @@
-linebuf column write of the far cell, both polarities, and the precharge that follows
+linebuf write of the far cell with the wordline and WEP windows of ctrl, both polarities, and the precharge that follows
 .lib cornerMOSlv.lib mos_tt
 .include ../build/netlist/bitcell.spice
 .include ../build/netlist/hdr_slice.spice
@@ -6,51 +6,85 @@ linebuf column write of the far cell, both polarities, and the precharge that fo
 .include ../build/netlist/sense_amp.spice
 .include ../build/netlist/write_driver.spice
 .include ../build/netlist/dout.spice
+.include ../build/netlist/predec.spice
+.include ../build/netlist/wl_driver.spice
+.include ../build/netlist/ctrl.spice
 .include ../spice/column.spice
+.include pins.spice
 
 .param vdd=1.2
 .param tedge=50p
 
 vdd VDD 0 {vdd}
 vdda VDDA 0 {vdd}
+vbench VBENCH 0 {vdd}
 vss VSS 0 0
 
-* row 15 is written, the other wordlines stay low, all four segments awake
+* pins: word 15 is written with 1 at 1 ns and with 0 at 6 ns
+vclk clk_in 0 pwl(0 0 1n 0 {1n+tedge} {vdd} 3.5n {vdd} {3.5n+tedge} 0 6n 0 {6n+tedge} {vdd} 8.5n {vdd} {8.5n+tedge} 0)
+vhigh high_in 0 {vdd}
+vlow low_in 0 0
+vdata d_in 0 pwl(0 {vdd} 4n {vdd} {4n+tedge} 0)
+xpclk clk_in CLK VBENCH VSS pin_driver
+xpce high_in CE VBENCH VSS pin_driver
+xpwe high_in WE VBENCH VSS pin_driver
+xpa3 high_in A3 VBENCH VSS pin_driver
+xpa2 high_in A2 VBENCH VSS pin_driver
+xpa1 high_in A1 VBENCH VSS pin_driver
+xpa0 high_in A0 VBENCH VSS pin_driver
+xpd0 d_in D0 VBENCH VSS pin_driver
+xprest low_in DREST VBENCH VSS pin_driver
+
+* control and decode
+xctrl CLK CE WE A3 A2 A1 A0 DREST DREST DREST DREST DREST DREST DREST DREST DREST DREST DREST DREST DREST DREST DREST D0
++ a_q3 a_q2 a_q1 a_q0 ACT PCH_B WLEN SAE WEP
++ DW15 DW14 DW13 DW12 DW11 DW10 DW9 DW8 DW7 DW6 DW5 DW4 DW3 DW2 DW1 DW0
++ DWB15 DWB14 DWB13 DWB12 DWB11 DWB10 DWB9 DWB8 DWB7 DWB6 DWB5 DWB4 DWB3 DWB2 DWB1 DWB0 VDD VSS ctrl
+xpredec_segment a_q3 a_q2 ACT S3 S2 S1 S0 VDD VSS predec
+xpredec_row a_q1 a_q0 ACT R3 R2 R1 R0 VDD VSS predec
+xwordline15 S3 R3 WLEN WL15 VDD VSS wl_driver
+
+* column 0 with all four segments awake
 xcolumn WL15 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VSS VSS VSS VSS VVDD3 VVDD2 VVDD1 VVDD0 PCH_B SAE WEP DW DWB SO SOB BL BLB VDD VDDA VSS column
++ VSS VSS VSS VSS VVDD3 VVDD2 VVDD1 VVDD0 PCH_B SAE WEP DW0 DWB0 SO SOB BL BLB VDD VDDA VSS column
 xdout SO SOB Q VDD VSS dout
 cq Q VSS 10f
-vsae SAE 0 0
 
-* precharge off from 1 ns to 2 ns and from 4 ns to 5 ns, one sixteenth of the PCH_B driver
-vpch pch_in 0 pwl(0 {vdd} 1n {vdd} {1n+tedge} 0 2n 0 {2n+tedge} {vdd}
-+ 4n {vdd} {4n+tedge} 0 5n 0 {5n+tedge} {vdd})
-xpchn PCH_B pch_in VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-xpchp PCH_B pch_in VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-cpch PCH_B VSS 0.6f
+* loads of the rest of the macro, as gate area of the devices they drive
+* predecoder outputs: four wl_driver inputs each, and SEL of a segment control on S
+.subckt select_load line vdd vss wn=10u wp=2.2u fingers=5
+xn vss line vss vss sg13_lv_nmos w={wn} l=0.13u ng={fingers} m=1
+xp vdd line vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={fingers} m=1
+c line vss 10f
+.ends
+xload_s3 S3 VDD VSS select_load wn=8u wp=1.9u
+xload_s2 S2 VDD VSS select_load
+xload_s1 S1 VDD VSS select_load
+xload_s0 S0 VDD VSS select_load
+xload_r3 R3 VDD VSS select_load wn=6u wp=0.9u fingers=3
+xload_r2 R2 VDD VSS select_load wn=8u wp=1.2u
+xload_r1 R1 VDD VSS select_load wn=8u wp=1.2u
+xload_r0 R0 VDD VSS select_load wn=8u wp=1.2u
 
-* WEP and WL15 open together for 0.5 ns
-vwrite write_in 0 pwl(0 {vdd} 1.2n {vdd} {1.2n+tedge} 0 1.7n 0 {1.7n+tedge} {vdd}
-+ 4.2n {vdd} {4.2n+tedge} 0 4.7n 0 {4.7n+tedge} {vdd})
-xwepn WEP write_in VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xwepp WEP write_in VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-cwep WEP VSS 0.6f
+* WLEN: 15 more wordline drivers; PCH_B, SAE and WEP: 15 more columns; each with 10 fF of wire
+xload_wlen_n VSS WLEN VSS VSS sg13_lv_nmos w=9u l=0.13u ng=15 m=1
+xload_wlen_p VDD WLEN VDD VDD sg13_lv_pmos w=9u l=0.13u ng=15 m=1
+xload_pch VDD PCH_B VDD VDD sg13_lv_pmos w=30u l=0.13u ng=30 m=1
+xload_sae_n VSS SAE VSS VSS sg13_lv_nmos w=18u l=0.13u ng=15 m=1
+xload_sae_p VDD SAE VDD VDD sg13_lv_pmos w=18u l=0.13u ng=15 m=1
+xload_wep_n VSS WEP VSS VSS sg13_lv_nmos w=20.25u l=0.13u ng=15 m=1
+xload_wep_p VDD WEP VDD VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 m=1
+cwire_wlen WLEN VSS 10f
+cwire_pch_b PCH_B VSS 10f
+cwire_sae SAE VSS 10f
+cwire_wep WEP VSS 10f
 
-* wordline: the output stage of wl_driver, the pass gates of the other 15 columns and 8 fF of wiring
-xwln WL15 write_in VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 m=1
-xwlp WL15 write_in VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-xrow VSS WL15 VSS VSS sg13_lv_nmos w=4.5u l=0.4u ng=1 m=1
-cwl WL15 VSS 8f
+* WL15: the pass gates of the other 15 columns, one side at 0 and one at VDD, and 8 fF of wire
+xload_wl_zero VSS WL15 VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 m=1
+xload_wl_one VDD WL15 VDD VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 m=1
+cwire_wl WL15 VSS 8f
 
-* data 1 for the first write, 0 for the second
-vdata dw_in 0 pwl(0 0 3n 0 {3n+tedge} {vdd})
-vdatab dwb_in 0 pwl(0 {vdd} 3n {vdd} {3n+tedge} 0)
-xdwn DW dw_in VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xdwp DW dw_in VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-xdwbn DWB dwb_in VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xdwbp DWB dwb_in VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-
-* rows alternate, and the written cell starts at 0
+* rows alternate, the written cell starts at 0, ctrl idle
 .ic v(xcolumn.xcell0.Q)={vdd} v(xcolumn.xcell0.QB)=0 v(xcolumn.xcell1.Q)=0 v(xcolumn.xcell1.QB)={vdd}
 + v(xcolumn.xcell2.Q)={vdd} v(xcolumn.xcell2.QB)=0 v(xcolumn.xcell3.Q)=0 v(xcolumn.xcell3.QB)={vdd}
 + v(xcolumn.xcell4.Q)={vdd} v(xcolumn.xcell4.QB)=0 v(xcolumn.xcell5.Q)=0 v(xcolumn.xcell5.QB)={vdd}
@@ -59,76 +93,104 @@ xdwbp DWB dwb_in VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
 + v(xcolumn.xcell10.Q)={vdd} v(xcolumn.xcell10.QB)=0 v(xcolumn.xcell11.Q)=0 v(xcolumn.xcell11.QB)={vdd}
 + v(xcolumn.xcell12.Q)={vdd} v(xcolumn.xcell12.QB)=0 v(xcolumn.xcell13.Q)=0 v(xcolumn.xcell13.QB)={vdd}
 + v(xcolumn.xcell14.Q)={vdd} v(xcolumn.xcell14.QB)=0 v(xcolumn.xcell15.Q)=0 v(xcolumn.xcell15.QB)={vdd}
-+ v(Q)=0 v(xdout.QB)={vdd}
++ v(Q)=0 v(xdout.QB)={vdd} v(BL)={vdd} v(BLB)={vdd}
++ v(xctrl.run)=0 v(xctrl.run_nb)={vdd} v(xctrl.armed)={vdd} v(xctrl.armed_b)=0
++ v(xctrl.k1)={vdd} v(xctrl.k3)={vdd} v(xctrl.k5)={vdd} v(xctrl.e1)={vdd} v(xctrl.e3)={vdd} v(xctrl.e5)={vdd} v(xctrl.end_b)={vdd}
++ v(xctrl.f2)={vdd} v(xctrl.done_b)={vdd} v(xctrl.w1)={vdd} v(xctrl.w3)={vdd} v(xctrl.w5)={vdd} v(xctrl.rep2_b)={vdd} v(xctrl.rbl)={vdd} v(xctrl.rep_b)={vdd}
++ v(xctrl.k2)=0 v(xctrl.k4)=0 v(xctrl.run_d1)=0 v(xctrl.e2)=0 v(xctrl.e4)=0 v(xctrl.e6)=0 v(xctrl.f1)=0 v(xctrl.f3)=0 v(xctrl.w2)=0 v(xctrl.w4)=0 v(xctrl.w6)=0 v(xctrl.rep)=0 v(xctrl.rc)={vdd}
 .option method=gear reltol=1e-4
 
 .control
-save v(VDD) v(WEP) v(PCH_B) v(BL) v(BLB) v(Q) v(xdout.QB)
-+ v(xcolumn.xcell0.Q) v(xcolumn.xcell0.QB) v(xcolumn.xcell1.Q) v(xcolumn.xcell1.QB)
-+ v(xcolumn.xcell2.Q) v(xcolumn.xcell2.QB) v(xcolumn.xcell3.Q) v(xcolumn.xcell3.QB)
-+ v(xcolumn.xcell4.Q) v(xcolumn.xcell4.QB) v(xcolumn.xcell5.Q) v(xcolumn.xcell5.QB)
-+ v(xcolumn.xcell6.Q) v(xcolumn.xcell6.QB) v(xcolumn.xcell7.Q) v(xcolumn.xcell7.QB)
-+ v(xcolumn.xcell8.Q) v(xcolumn.xcell8.QB) v(xcolumn.xcell9.Q) v(xcolumn.xcell9.QB)
-+ v(xcolumn.xcell10.Q) v(xcolumn.xcell10.QB) v(xcolumn.xcell11.Q) v(xcolumn.xcell11.QB)
-+ v(xcolumn.xcell12.Q) v(xcolumn.xcell12.QB) v(xcolumn.xcell13.Q) v(xcolumn.xcell13.QB)
-+ v(xcolumn.xcell14.Q) v(xcolumn.xcell14.QB) v(xcolumn.xcell15.Q) v(xcolumn.xcell15.QB)
-tran 2p 6.5n
+save v(VDD) v(CLK) v(WEP) v(WL15) v(PCH_B) v(BL) v(BLB)
++ v(xcolumn.xcell15.Q) v(xcolumn.xcell15.QB) v(xcolumn.xcell14.Q) v(xcolumn.xcell14.QB)
+tran 100p 10.5n uic
 
 meas tran supply find v(VDD) at=0.5n
 let half = 0.5 * supply
 let restored = 0.95 * supply
 
-* every storage pair set before the first write: 16 cells and the output latch
-let pair = abs(v(Q) - v(xdout.QB))
-meas tran split find pair at=1n
-let worst = split
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let pair = abs(v(xcolumn.xcell{$row}.Q) - v(xcolumn.xcell{$row}.QB))
-  let split = 0
-  meas tran split find pair at=1n
-  if split < worst
-    let worst = split
-  end
-end
-let start_split_pct = 100 * worst / supply
-echo "start_split_pct = $&start_split_pct"
+* every result starts failed, since a failed meas keeps its old value
+let wl1_on = -1
+let wl1_off = -1
+let wep1_on = -1
+let wep1_off = -1
+let flip1 = -1
+let wl0_on = -1
+let wl0_off = -1
+let wep0_on = -1
+let wep0_off = -1
+let flip0 = -1
+let pch1 = -1
+let back1 = -1
+let pch0 = -1
+let back0 = -1
 
-* write of 1: BLB pulled low, the cell crosses, then the time left to the end of WEP
+* written cell and its neighbour set before the first write
 let cell = v(xcolumn.xcell15.Q) - v(xcolumn.xcell15.QB)
+let neighbour = v(xcolumn.xcell14.Q) - v(xcolumn.xcell14.QB)
+meas tran start15 find cell at=0.9n
+meas tran start14 find neighbour at=0.9n
+
+* write of 1: BLB pulled low, the cell crosses, then the time left to the ends of WL and WEP
+meas tran wl1_on when v(WL15)=$&half rise=1
+meas tran wl1_off when v(WL15)=$&half fall=1
 meas tran wep1_on when v(WEP)=$&half rise=1
 meas tran wep1_off when v(WEP)=$&half fall=1
 meas tran flip1 when cell=0 rise=1 from=$&wep1_on
-meas tran held1 find cell at=2n
-let left1_pct = 100 * (wep1_off - flip1) / (wep1_off - wep1_on)
+meas tran held1 find cell at=5.5n
 
 * write of 0
+meas tran wl0_on when v(WL15)=$&half rise=2
+meas tran wl0_off when v(WL15)=$&half fall=2
 meas tran wep0_on when v(WEP)=$&half rise=2
 meas tran wep0_off when v(WEP)=$&half fall=2
 meas tran flip0 when cell=0 fall=1 from=$&wep0_on
-meas tran held0 find cell at=5n
-let left0_pct = 100 * (wep0_off - flip0) / (wep0_off - wep0_on)
+meas tran held0 find cell at=10.4n
+meas tran end14 find neighbour at=10.4n
 
 * precharge after each write: the written line back within 5 % of VDD
-meas tran pch1 when v(PCH_B)=$&half fall=1 from=1.5n
+meas tran pch1 when v(PCH_B)=$&half fall=1 from=$&wep1_on
 meas tran back1 when v(BLB)=$&restored rise=1 from=$&pch1
-meas tran pch0 when v(PCH_B)=$&half fall=1 from=4.5n
+meas tran pch0 when v(PCH_B)=$&half fall=1 from=$&wep0_on
 meas tran back0 when v(BL)=$&restored rise=1 from=$&pch0
 
-let window_ps = 1e12 * (wep1_off - wep1_on)
-let left_ps = 1e12 * min(wep1_off - flip1, wep0_off - flip0)
-let left_pct = min(left1_pct, left0_pct)
-let split_pct = 100 * min(held1, -held0) / supply
+if wl1_on < 0 or wl1_off < 0 or wep1_on < 0 or wep1_off < 0 or wl0_on < 0 or wl0_off < 0 or wep0_on < 0 or wep0_off < 0
+  echo "write: a wordline or WEP edge is missing"
+  quit 1
+end
+if pch1 < 0 or back1 < 0 or pch0 < 0 or back0 < 0
+  echo "write: the precharge did not restore a written line"
+  quit 1
+end
+
+let wl_window_ps = 1e12 * min(wl1_off - wl1_on, wl0_off - wl0_on)
+let wep_window_ps = 1e12 * min(wep1_off - wep1_on, wep0_off - wep0_on)
+let wep_after_wl_ps = 1e12 * min(wep1_off - wl1_off, wep0_off - wl0_off)
+let wep_before_wl_ps = 1e12 * min(wl1_on - wep1_on, wl0_on - wep0_on)
+let start_split_pct = 100 * min(-start15, start14) / supply
+let split_pct = 100 * min(min(held1, -held0), end14) / supply
 let restore_ps = 1e12 * max(back1 - pch1, back0 - pch0)
-echo "wep_window_ps = $&window_ps"
+echo "wl_window_ps = $&wl_window_ps"
+echo "wep_window_ps = $&wep_window_ps"
+echo "wep_after_wl_ps = $&wep_after_wl_ps"
+echo "wep_before_wl_ps = $&wep_before_wl_ps"
+echo "start_split_pct = $&start_split_pct"
 echo "write_split_pct = $&split_pct"
 echo "restore_ps = $&restore_ps"
 
-* the time left counts only when both writes split the cell by 80 % of its rail
-if start_split_pct < 80 or split_pct < 80
-  echo "write_left_ps = failed"
+* the times after the flip count only when both writes flipped the cell and split it by 80 % of its rail
+if flip1 < 0 or flip0 < 0 or start_split_pct < 80 or split_pct < 80
+  echo "flip_to_wl_end_ps = failed"
+  echo "flip_to_wep_end_ps = failed"
   echo "write_left_pct = failed"
 else
-  echo "write_left_ps = $&left_ps"
+  let left1_pct = 100 * (wep1_off - flip1) / (wep1_off - wep1_on)
+  let left0_pct = 100 * (wep0_off - flip0) / (wep0_off - wep0_on)
+  let to_wl_ps = 1e12 * min(wl1_off - flip1, wl0_off - flip0)
+  let to_wep_ps = 1e12 * min(wep1_off - flip1, wep0_off - flip0)
+  let left_pct = min(left1_pct, left0_pct)
+  echo "flip_to_wl_end_ps = $&to_wl_ps"
+  echo "flip_to_wep_end_ps = $&to_wep_ps"
   echo "write_left_pct = $&left_pct"
 end
 .endc

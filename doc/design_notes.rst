@@ -3,16 +3,17 @@ bitcell and hdr_slice
 
 The bitcell is a symmetric 6T cell whose pull-ups have their n-well on VDDA while
 their sources sit on the segment rail VVDD, so in retention the pull-ups see a body
-bias of VDDA minus VRET. The pass gates are long and narrow to hold the read margin
-when a read meets a rail that is still rising. Each column holds one hdr_slice per
-segment, and the 16 slices of a segment form its header.
+bias of VDDA minus VRET. The pass gates are minimum devices, because every longer gate
+leaks more from the precharged bitline in this kit, and the pull-downs are four times
+as wide to hold the read margin when a read meets a rail that is still rising. Each
+column holds one hdr_slice per segment, and the 16 slices of a segment form its header.
 
 ========================  ===========  ==============================================
 Device                    W/L (um)     Reason
 ========================  ===========  ==============================================
 MPUL, MPUR (pull-up)      0.15/0.13    minimum, so the write wins through the pass gate
-MPDL, MPDR (pull-down)    0.30/0.13    read ratio against the pass gate
-MPGL, MPGR (pass gate)    0.15/0.40    weak enough for the read SNM at a 90 % rail
+MPDL, MPDR (pull-down)    0.60/0.13    read ratio of four, for the read SNM at a 90 % rail
+MPGL, MPGR (pass gate)    0.15/0.13    least leakage from the bitline
 MHDR (header slice)       0.15/0.13    meets the wake time with the least off current
 ========================  ===========  ==============================================
 
@@ -31,24 +32,21 @@ Results
 -------
 
 All figures are from the schematic. The SNM rows come from ``benches/snm_read.sp``
-and ``benches/snm_hold.sp`` with ``post/snm.py``, run by ``signoff sim`` with 100
-mismatch samples a corner. Read SNM is taken at 1.08 V at every corner, and hold SNM
-with the cell rail at 0.65 V and the n-well at the corner's VDDA.
+and ``benches/snm_hold.sp`` with ``post/snm.py``, run by ``signoff sim
+signoff/linebuf.toml snm_read snm_hold`` with 100 mismatch samples a corner. Read SNM is
+taken at 1.08 V at every corner, and hold SNM with the cell rail at 0.65 V and the
+n-well at the corner's VDDA.
 
-======  ===================  =====================  ===================
-Corner  read SNM (mV)        read SNM, 90 % (mV)    hold SNM (mV)
-        mean / sigma / m-3s  mean / sigma / m-3s    mean / sigma / m-3s
-======  ===================  =====================  ===================
-tt      238.1 / 9.2 / 210.5  165.1 / 9.6 / 136.3    249.6 / 8.4 / 224.4
-ss      242.8 / 9.8 / 213.3  159.9 / 10.3 / 129.1   253.8 / 9.1 / 226.6
-ff      228.3 / 8.5 / 202.9  164.5 / 9.0 / 137.6    245.8 / 7.6 / 222.8
-sf      253.5 / 9.8 / 224.2  177.1 / 10.0 / 147.0   278.9 / 6.4 / 259.8
-fs      218.3 / 8.6 / 192.5  151.1 / 8.9 / 124.6    216.5 / 9.1 / 189.3
-======  ===================  =====================  ===================
-
-Outside the specification's corners, fs at -40 C and 1.08 V is the worst case for the
-read margin at a 90 % rail (30 hand samples with ``.option seed=1`` to 30: mean
-141.2 mV, sigma 11.7 mV, mean minus 3 sigma 106.2 mV).
+======  ====================  =====================  ===================
+Corner  read SNM (mV)         read SNM, 90 % (mV)    hold SNM (mV)
+        mean / sigma / m-3s   mean / sigma / m-3s    mean / sigma / m-3s
+======  ====================  =====================  ===================
+tt      240.3 / 10.1 / 210.1  173.8 / 10.6 / 142.1  238.5 / 7.5 / 216.1
+ss      263.5 / 11.1 / 230.3  184.9 / 11.7 / 149.9  241.9 / 7.8 / 218.4
+ff      209.1 / 9.5 / 180.5   150.9 / 9.9 / 121.2   236.8 / 6.9 / 216.2
+sf      271.1 / 10.9 / 238.4  200.4 / 11.4 / 166.3  279.3 / 5.1 / 264.1
+fs      203.9 / 9.5 / 175.5   143.3 / 9.8 / 113.9   204.5 / 7.7 / 181.3
+======  ====================  =====================  ===================
 
 ``benches/cell_leak.sp`` at ff, 85 C and 1.32 V (one cell storing 1, WL low,
 bitlines at VDD) gives the split that sets the retention ratio.
@@ -56,15 +54,15 @@ bitlines at VDD) gives the split that sets the retention ratio.
 ======================================  ===========  ==============
 Current (pA)                            rail 1.32 V  rail 0.65 V
 ======================================  ===========  ==============
-MPDL, off pull-down                     524.9        348.7
-MPUR, off pull-up                       704.6        24.9
-MPGR, off pass gate (from BLB)          4780.7       4776.6
-cell supply (VVDD and VDDA)             1294.5       376.5
+MPDL, off pull-down                     1044.7       659.6
+MPUR, off pull-up                       704.7        24.9
+MPGR, off pass gate (from BLB)          524.7        524.7
+cell supply (VVDD and VDDA)             1920.9       689.0
 header slice, off                                    441.9
 ======================================  ===========  ==============
 
-The cell alone keeps 29.1 % of its active-idle current in retention. One slice serves
-four cells, so the headers add 8.5 % and cells and headers together come to 37.6 %.
+The cell alone keeps 35.9 % of its active-idle current in retention. One slice serves
+four cells, so the headers add 5.8 % and cells and headers together come to 41.6 %.
 The retention switch and the periphery on VDDA come on top of this.
 
 ``benches/wake_rail.sp`` wakes one segment of 64 cells (32 of them storing 1) from
@@ -103,20 +101,39 @@ and raises the cell's own retention share from 29.1 % to 33.9 %. The fix is a 0.
 schematic) still gives 0.43 V of bitline split 350 ps after the wordline crosses 50 %
 at ss, -40 C and 1.08 V.
 
-**The long pass gate leaks more onto the bitline.** For the same reason as above,
-the off pass gate of the node storing 0 draws 4.78 nA from its bitline at ff, 85 C,
-against 0.53 nA for a 0.15/0.13 device. This is about 1.2 uA from VDD for the array
-in retention. It is outside the cell-supply ratio because the bitlines are on VDD,
-and the 72 nA of 15 unselected cells is small against the read current. No fix is
-made.
+**The long pass gate leaked more onto the bitline.** For the same reason as above,
+the off pass gate of the node storing 0 drew 4.78 nA from its bitline at ff, 85 C,
+against 0.53 nA for a 0.15/0.13 device. That was about 1.2 uA from VDD for the array,
+awake or in retention, outside the cell-supply ratio because the bitlines are on VDD.
+The pass gate went back to 0.15/0.13 and the pull-down was widened until the read SNM
+at a 90 % rail held 100 mV after mismatch at fs. One-cell DC runs at ff, 85 C (bitline
+leakage and cell supply) and at fs, 85 C, 1.08 V (read SNM at a 90 % rail, 30 samples of
+``mos_fs_mismatch`` with seeds 1 to 30, schematic) gave the trade below.
+
+=====================  ============  ===============  ================  ==============
+Pass gate / pull-down  bitline (pA)  cell supply,     cell supply,      90 % read SNM
+(um)                                 awake (pA)       retention (pA)    m-3s (mV)
+=====================  ============  ===============  ================  ==============
+0.15/0.40, 0.30/0.13   4784          1293             374               120.7
+0.15/0.13, 0.50/0.13   528           1696             573               96.8
+0.15/0.13, 0.60/0.13   528           1920             687               113.8
+=====================  ============  ===============  ================  ==============
+
+The 0.60 um pull-down was chosen. It adds 313 pA a cell to the retention current of the
+cell supply and takes 4256 pA a cell off the bitlines, so the macro's VDD current at ff
+in retention fell from 2.34 uA to 1.27 uA (``leak`` bench, schematic). The cell-supply
+ratio rises from 29.1 % to 35.9 % for the cell alone, and the retention ratio of the
+whole array from 28.2 % to 35.1 %, both inside the specification's 45 % but above the 38 %
+design target. The stronger pass gate also raises the read current, which the replica
+timing of ctrl follows.
 
 **The headers take more than their share of the retention current.** A slice of
-the minimum 0.15/0.13 leaks 442 pA when off at ff, 85 C, which is 8.5 % of the
-active-idle current of its four cells against a planned 6 %. The 16 slices of a
+the minimum 0.15/0.13 leaks 442 pA when off at ff, 85 C, which was 8.5 % of the
+active-idle current of its four cells against a planned 6 % with the first cell (5.8 %
+with the present one). The 16 slices of a
 segment cannot be narrower, and the alternatives are worse. A 0.20/0.15 slice leaks
 520 pA and wakes in 231 ps at fs, 85 C, and a 0.30/0.18 slice leaks 493 pA and wakes
-in 213 ps, against 442 pA and 199 ps. The minimum slice is kept, and cells and
-headers come to 37.6 % of the active-idle current.
+in 213 ps, against 442 pA and 199 ps. The minimum slice is kept.
 
 **The first SNM script found eyes in a cell without any.** It took the largest gap
 of each sign anywhere along the diagonal, and gave 250 mV for two inverters with a
@@ -128,9 +145,10 @@ decode, wordline and segment control
 ====================================
 
 The two predecoders, the 16 wordline drivers and the four segment controls are static
-CMOS on sg13_lv devices at L = 0.13 um. ACT enables both predecoders at once. The
-segment select S[s] reaches its segment control two gate delays after ACT, and the
-header gate HDR_B falls three gate delays later, while the row waits for WLEN. The
+CMOS on sg13_lv devices at L = 0.13 um. ACT enables both predecoders at once, and ctrl
+raises it only once the captured address has settled (see ctrl). The segment select S[s]
+reaches its segment control two gate delays after ACT, and the header gate HDR_B falls
+three gate delays later, while the row waits for WLEN. The
 keep-alive counters hold a segment awake between accesses and enter each segment
 control through its own input inverter.
 
@@ -149,7 +167,7 @@ Wordline driver
 
 WL is a NAND3 of S, R and WLEN followed by one inverter. The WLEN transistors are held
 to the 0.6 um gate budget, so the S and R transistors below them are made 2.0 um wide to
-shorten the stack. The inverter drives the 32 pass gates of a row (0.15/0.40 each) and
+shorten the stack. The inverter drives the 32 pass gates of a row (0.15/0.13 each) and
 8 fF of wire.
 
 Segment control
@@ -236,37 +254,48 @@ inputs (8.0 um NMOS, 1.2 um PMOS).
 Results
 -------
 
-All figures are from the schematic. ``benches/decode.sp`` captures address 1001
-(segment 2, row 9) after 0000, raises ACT 50 ps after the address and WLEN 500 ps after
-ACT, and drops ACT after 2 ns. Address, ACT and WLEN come from PWL edges of 30 ps
-through two kit inverters. Every predecoder output carries 10 fF of wire, every row
-its 32 pass gates and 8 fF, and every segment control its 16 hdr_slice cells, 10 fF on
-HDR_B and 150 fF on VVDD. The rails start at VRET. The deck checks that segment 2 is
-held in retention (HDR_B above 90 % and RETG below 10 % of VDD, VVDD within 50 mV of
-VRET) before it measures.
+All figures are from the schematic. ``benches/decode.sp`` runs ctrl from CLK through the
+pin drivers of ``benches/pins.spice``, so ACT and the captured address reach the predecoders
+in the order and with the drive that ctrl gives them. It reads word 0 and then word 9
+(segment 2, row 1), so both segment bits and one row bit change at the second access.
+Every predecoder output carries 10 fF of wire, every row its 32 pass gates and 8 fF, and
+every segment control its 16 hdr_slice cells, 10 fF on HDR_B and 150 fF on VVDD. The other
+outputs of ctrl carry the gate area of the 16 columns and 10 fF each. The rails start at
+VRET, and AWAKE stays low. The deck checks that segment 2 is held in retention (HDR_B above
+90 % and RETG below 10 % of VDD, VVDD within 50 mV of VRET) at the second CLK edge before it
+measures.
+
+At the second access the bench also prints the time from the later of the two changing
+address bits to ACT (``address_to_act_ps``) and the highest level that S0 or WL0, the select
+and wordline of the first access, reach (``stale_select_mv``). Its wake margin runs from
+VVDD2 at 90 % of VDD to WL9 at 50 %.
 
 The break-before-make gaps are taken between 90 % points. On waking the gap runs from
 RETG rising through 90 % of VDD to HDR_B falling through 90 %. On sleeping it runs from
 HDR_B rising through 90 % to RETG falling through 90 %.
 
-======  ======  ======  =======  =======  =========  =========  =======  =======
-Corner  Temp    VDD     ACT to   S to     gap on     gap on     WLEN to  WL rise
-                        S (ps)   HDR_B    waking     sleeping   WL (ps)  (ps)
-                                 (ps)     (ps)       (ps)
-======  ======  ======  =======  =======  =========  =========  =======  =======
-tt      27 C    1.20 V  100.0    128.3    28.2       63.8       108.4    69.2
-ss      -40 C   1.08 V  160.6    207.0    54.5       123.6      170.1    92.8
-ff      85 C    1.32 V  72.0     88.6     16.4       41.3       80.6     56.1
-sf      -40 C   1.08 V  127.2    160.8    40.8       98.3       140.8    76.8
-fs      85 C    1.08 V  130.7    163.8    34.5       74.2       139.0    92.0
-ss      85 C    1.08 V  159.9    202.8    47.5       114.8      170.7    101.0
-ff      -40 C   1.32 V  67.2     84.9     17.9       40.0       74.2     49.2
-======  ======  ======  =======  =======  =========  =========  =======  =======
+``signoff sim signoff/linebuf.toml decode --corner C``, run with an earlier ctrl
+whose wake delay was shorter, so the WLEN and wake-margin columns are older than the
+present ctrl. The access bench gives the present wake margins:
 
-The last two rows are crossings outside the specification's corners, run once by hand.
-At every row an unselected wordline stays below 1.4 mV, an unselected HDR_B stays above
-99.99 % of VDD, and the retention switch returns the rail to within 50 mV of VRET in
-1.9 ns (ff) to 3.8 ns (ss) after RETG falls.
+======  ======  ======  =======  =======  =======  ========  =======  =======  =======  =======  =======
+Corner  Temp    VDD     ACT to   S to     gap on   gap on    WLEN to  WL rise  address  stale    wake
+                        S (ps)   HDR_B    waking   sleeping  WL (ps)  (ps)     to ACT   select   margin
+                                 (ps)     (ps)     (ps)                        (ps)     (mV)     (ps)
+======  ======  ======  =======  =======  =======  ========  =======  =======  =======  =======  =======
+tt      27 C    1.20 V  104.2    129.0    27.5     64.4      117.6    59.2     36.4     21.0     278.6
+ss      -40 C   1.08 V  166.0    208.1    53.8     124.0     190.6    78.5     53.3     16.0     292.6
+ff      85 C    1.32 V  74.5     89.0     16.0     41.8      83.6     48.0     35.6     29.4     258.7
+sf      -40 C   1.08 V  132.8    162.0    40.3     98.7      152.9    66.5     59.3     19.6     293.3
+fs      85 C    1.08 V  134.6    164.6    33.6     74.9      149.6    75.6     47.5     18.3     369.8
+======  ======  ======  =======  =======  =======  ========  =======  =======  =======  =======  =======
+
+At every corner an unselected wordline stays below 1.2 mV, an unselected HDR_B stays above
+99.96 % of VDD, and the retention switch returns the rail to within 50 mV of VRET in
+1.9 ns (ff) to 3.8 ns (ss) after RETG falls. The smallest address-to-ACT time is 35.6 ps
+at ff, a margin of about one gate. The crossings outside the specification's corners
+(ss at 85 C, ff at -40 C) were run only with the earlier bench, which drove ACT from a
+PWL edge 50 ps after the address, and have not been run again with ctrl in the bench.
 
 The same deck gives the rail figures below. The header figure uses hdr_slice as drawn
 with a plain 150 fF rail and no cells, so ``benches/wake_rail.sp`` is the better
@@ -277,17 +306,39 @@ held 50 mV below VRET, against the cell leakage of the segment.
 Corner  Temp    VDD     HDR_B 50 % to VVDD    hold current at
                         90 % (ps)             50 mV (uA)
 ======  ======  ======  ====================  ====================
-tt      27 C    1.20 V  165.7                 3.39
-ss      -40 C   1.08 V  210.2                 1.18
-ff      85 C    1.32 V  141.9                 5.96
-sf      -40 C   1.08 V  144.7                 4.13
-fs      85 C    1.08 V  216.4                 3.61
-ss      85 C    1.08 V  248.3                 2.66
-ff      -40 C   1.32 V  119.1                 4.15
+tt      27 C    1.20 V  165.8                 3.39
+ss      -40 C   1.08 V  210.4                 1.18
+ff      85 C    1.32 V  142.0                 5.96
+sf      -40 C   1.08 V  145.0                 4.13
+fs      85 C    1.08 V  216.7                 3.61
 ======  ======  ======  ====================  ====================
 
-Six hand runs of ``benches/decode.sp`` at ff, 85 C and 1.32 V with section
-mos_ff_mismatch and ``.option seed=1`` to 6 give a smallest gap of 14.9 ps on waking
+``benches/wake_rail.sp`` now carries the 1.0/0.13 retention switch of segctl (it had
+0.3 um) and the resized cell. ``signoff sim signoff/linebuf.toml wake_rail --corner C``
+gives the wake of one segment of 64 cells from VRET:
+
+======  ======  ======  ====================  ===============
+Corner  Temp    VDD     HDR_B 50 % to VVDD    HDR_B fall,
+                        90 % (ps)             90 to 10 % (ps)
+======  ======  ======  ====================  ===============
+tt      27 C    1.20 V  206.6                 57.9
+ss      -40 C   1.08 V  260.9                 84.6
+ff      85 C    1.32 V  178.2                 46.8
+sf      -40 C   1.08 V  179.7                 74.4
+fs      85 C    1.08 V  266.0                 70.6
+======  ======  ======  ====================  ===============
+
+Every storage pair stays split by more than 99.7 % of its rail after the wake. These
+times are 40 to 60 ps longer than those of the bench with the 0.3 um switch and the first
+cell, and the two changes were not run apart.
+
+On the extracted column the rails are heavier than the 150 fF of this deck, and most of all
+the rail of segment 3, which carries about 530 fF of wire. In the ``access`` runs (extracted
+column) VVDD3 takes 735 ps at ss, 803 ps at fs and 563 ps at ff from HDR_B at 10 % to 90 % of
+VDD, and ctrl's wake delay is set for it (see ctrl).
+
+Six hand runs of the earlier ``benches/decode.sp`` (ACT and the address from PWL edges) at
+ff, 85 C and 1.32 V with section mos_ff_mismatch and ``.option seed=1`` to 6 give a smallest gap of 14.9 ps on waking
 (mean 16.5 ps) and 38.4 ps on sleeping (mean 40.4 ps).
 
 ``benches/keepalive_cosim.sp`` runs the Icarus co-simulation against four segment
@@ -333,12 +384,14 @@ its 30 % and 70 % thresholds, and Verilog counts both 0 to x and x to 1 as risin
 The wrapper now passes any input bit that is not 1 as 0, so an edge is counted once
 whatever the bridge thresholds are.
 
-**The wordline rise stays above 60 ps.** The first cut gave 89 ps at tt, and the real
-pass gate (0.15/0.40) more than doubles the gate area of the 0.20/0.13 device it was
-first sized for. The WLEN transistor cannot grow past 0.6 um, so the NAND3 cannot drive
-a larger inverter fast. With 2.0 um S and R transistors and a two-finger 4.0/1.6
-inverter the rise is 69 ps at tt and 92 ps at ss and fs. Meeting 60 ps would take a
-larger WLEN budget or a buffer stage between the NAND3 and the inverter.
+**The wordline rise stays above 60 ps at the slow corners.** The first cut gave 89 ps at
+tt, and the 0.15/0.40 pass gate of the first cell more than doubled the gate area of the
+0.20/0.13 device it was first sized for. The WLEN transistor cannot grow past 0.6 um, so
+the NAND3 cannot drive a larger inverter fast. With 2.0 um S and R transistors and a
+two-finger 4.0/1.6 inverter the rise was 69 ps at tt and 92 ps at ss and fs. The resized
+cell's 0.15/0.13 pass gate brings it to 59.2 ps at tt, but 78.5 ps at ss and 75.6 ps at fs
+remain above 60 ps (``decode``). Meeting 60 ps there would take a larger WLEN budget or a
+buffer stage between the NAND3 and the inverter.
 
 **The slow-corner budget for the header gate is not met.** From ACT to HDR_B the path
 takes 228 ps at tt, within 250 ps, but 368 ps at ss, -40 C and 1.08 V against 300 ps.
@@ -354,8 +407,10 @@ Each column carries one precharge, one sense_amp and one write_driver on its bit
 pair, and one dout per column sits outside the drawn column. The precharge pulls both
 lines to VDD and ties them together while PCH_B is low. The sense amplifier is a
 StrongARM latch clocked by SAE, with its outputs SO and SOB reset high while SAE is low
-and BL on the SOB side. The write driver pulls one line to ground through a shared foot
-while WEP is high, BL when DWB is high and BLB when DW is high. dout turns the first SA
+and BL on the SOB side. The input-pair drains have no reset devices. While SAE is low they
+return through the NMOS latch to about one threshold below VDD. The write driver pulls one line to ground through a shared foot
+while WEP is high, BL when DWB is high and BLB when DW is high, and a cross-coupled PMOS
+pair on a header that conducts only inside WEP holds the other line high. dout turns the first SA
 output that falls into Q and holds Q between reads.
 
 =============  ========================  ===================  =========================================
@@ -365,21 +420,25 @@ precharge      MPBL, MPBLB               0.8/0.13             a line written to 
                                                               VDD in 0.33 ns at ss
 precharge      MPEQ (equalizer)          0.4/0.13             shares the written line's charge first,
                                                               and fills the 2.0 um PCH_B budget
-sense_amp      MINL, MINR (input pair)   8/0.25, 4 fingers    3.9 mV of pair offset
-sense_amp      MNL, MNR (NMOS latch)     8/0.25, 4 fingers    its offset reaches the input at about 1.2
+sense_amp      MINL, MINR (input pair)   4/0.25, 2 fingers    5.5 mV of pair offset, and half the
+                                                              channel charge that the bitlines lose at SAE
+sense_amp      MNL, MNR (NMOS latch)     4/0.25, 2 fingers    its gate and drain are most of the load on
+                                                              SO and SOB, which every read swings
 sense_amp      MPL, MPR (PMOS latch)     1.5/0.25, 2 fingers  its offset reaches the input at about 0.4
 sense_amp      MTAIL                     1.2/0.13, 2 fingers  the NMOS budget of SAE
 sense_amp      MRSO, MRSOB               0.35/0.13            output reset
-sense_amp      MRDL, MRDR                0.15/0.13            input-pair drain reset
 sense_amp      MEQO (output equalizer)   0.2/0.13             clears the last decision during reset
 write_driver   MDBL, MDBLB               0.8/0.13             the DW and DWB budgets
 write_driver   MFOOT                     1.2/0.13             the WEP budget in one shared device
+write_driver   MXBL, MXBLB               0.15/0.13            cross-coupled pair, holds the undriven line
+write_driver   MXEN                      0.4/0.13             header of the pair, on only inside WEP
+write_driver   MWEPP, MWEPN              0.3/0.13, 0.15/0.13  WEP inverter for the header
 dout           MSETP, MRESETP            0.6/0.13             input inverters, with a threshold below
 dout           MSETN, MRESETN            0.4/0.13             the dip of the losing SA output
-dout           MSETBP                    0.4/0.13             skewed to pull the gate of MQP down
-dout           MSETBN                    0.8/0.13             fast
-dout           MQP                       2/0.13               drives the 10 fF on Q high
-dout           MQN                       1/0.13               drives the 10 fF on Q low
+dout           MSETBP                    0.25/0.13            skewed to pull the gate of MQP down
+dout           MSETBN                    0.5/0.13             fast
+dout           MQP                       1.2/0.13             drives the 10 fF on Q high
+dout           MQN                       0.6/0.13             drives the 10 fF on Q low
 dout           MKQP, MKQN                0.15/0.13            keeper, forward side
 dout           MKFP, MKFN                0.15/0.30            keeper, feedback side, overdriven by MQP
                                                               and MQN
@@ -393,37 +452,57 @@ AC run at 1.1 V with SAE low and the precharge off, on the column with the bitce
 Net           Load                                          Budget
 ============  ============================================  ===============
 PCH_B         2.0 um PMOS                                   2.0 um
-SAE           1.2 um NMOS and 1.2 um PMOS                   1.2 and 1.2 um
-WEP           1.2 um NMOS                                   1.2 um
+SAE           1.2 um NMOS and 0.9 um PMOS                   1.2 and 1.2 um
+WEP           1.35 um NMOS and 0.3 um PMOS                  1.2 um
 DW, DWB       0.8 um NMOS each                              0.8 um
 SO, SOB       0.6 um PMOS and 0.4 um NMOS each (dout)
-BL, BLB       19.7 fF a line, 7.8 fF of it the SA input
+BL, BLB       19.7 fF a line, 7.8 fF of it the SA input, with
+              the earlier 8/0.25 input pair
 ============  ============================================  ===============
 
-SAE must stay high until Q has settled, which takes 0.68 ns at ss with 50 mV on the
-bitlines. If SAE falls earlier, the keeper finishes the transition only when Q is past
-its midpoint. The SA reset was checked with 1.5 ns of SAE low between pulses.
+The WEP inverter of the header pair puts 0.15 um of NMOS and 0.3 um of PMOS on WEP beyond
+the 1.2 um budget. SAE must stay high until Q has settled, or the keeper finishes the
+transition only once Q is past its midpoint. SAE to Q is given in the results below, and
+ctrl holds SAE high for at least 295 ps after Q settles (see ctrl). The SA reset was checked
+with 1.5 ns of SAE low between pulses.
 
 Testbenches
 -----------
 
-``benches/sense_amp.sp`` drives BL and BLB through 5 kOhm into 12 fF each, settles them
-at VDD - 0.1 V with a 50 mV split, and fires SAE through an inverter that is one
-sixteenth of the control block's SAE driver. It reads a 1, a 0 and the same 0 again,
-and prints SAE to Q within 10 % of its rail for both polarities (``sae_to_q_ps`` is the
-worse), the movement of Q on the repeated read (``q_glitch_mv``), and the split of the
-output latch before each read and of SO and SOB after it. The delays print as failed
-when a split is under 80 % of the rail.
+``benches/sense_amp.sp`` reads the column itself. Rows 15 (storing 1) and 14 (storing 0)
+each have a wl_driver with the pass gates of the other 15 columns and 8 fF of wire on its
+wordline, and a cell discharges the floating bitline through its wordline against the other
+cells' pass-gate drains, the precharge, the write driver and the SA input. PCH_B, WLEN and
+SAE come from two kit inverters after PWL edges, the SAE and PCH_B drivers one sixteenth of
+those in ctrl. SAE rises ``tsense`` (0.2 ns) after WLEN at the driver inputs, which
+places it as far after the wordline as ctrl does at tt (about 108 ps), and the wordline
+closes 50 ps after SAE at the driver inputs. The bench reads a 1, a 0 and the same 0 again. It prints the split at SAE, SAE to Q
+within 10 % of its rail for both polarities (``sae_to_q_ps`` is the worse), the movement of
+Q on the repeated read, the drop of the higher bitline after SAE (``kickback_mv``), and the
+time from SAE to the wordline falling. The delays print as failed unless the latch and both
+cells start split by 80 % of the rail, SO and SOB resolve, and both cells still hold.
 
-``benches/write.sp`` writes a 1 and then a 0 into row 15 of the column. Wire
-resistance is not modelled, so every row is electrically the far cell. WEP and WL15
-open together for 0.5 ns, WL15 is driven by an inverter of the size of the wl_driver
-output stage and loaded by the pass gates of the other 15 columns and 8 fF of wiring,
-and all four segments are awake. It prints the time from the cell's crossing to the end
-of WEP (``write_left_ps``, ``write_left_pct``, the worse of the two writes) and the time
-from PCH_B falling to the written line reaching 95 % of VDD (``restore_ps``). The time
-left prints as failed unless every cell started split by 80 % of its rail and the
-written cell ends split by 80 %.
+``benches/write.sp`` runs ctrl, both predecoders and the wl_driver of row 15 from CLK
+through the pin drivers of ``benches/pins.spice``, and writes a 1 and then a 0 into row 15
+of the column. The other 15 columns and wordline drivers are represented by the gate area
+they put on WL15, WLEN, PCH_B, SAE, WEP and the select lines, with the wire of each. Wire
+resistance is not modelled, so every row is electrically the far cell. The bench prints the
+wordline and WEP windows, how long WEP outlasts the wordline (``wep_after_wl_ps``), the time
+from the cell's crossing to the end of the wordline and of WEP, the time left as a share of
+the WEP window (``write_left_pct``, the worse write), and the time from PCH_B falling to
+the written line back at 95 % of VDD (``restore_ps``). The times after the flip print as
+failed unless every cell started split by 80 % and the written cell ends split by 80 %.
+
+``benches/write_margin.sp`` is the same circuit with one write of 1 and a 3.7 ns transient,
+so one mismatch sample takes about 6 s of CPU here, above the 5 s aimed at. The project row ``write_left`` runs it with
+signoff's 50 samples at every corner and holds mean minus 3 sigma of ``write_left_pct`` to
+30 %. The cell and write driver are symmetric, so one polarity a sample gives the
+distribution of both.
+
+``benches/write_trip.sp`` sweeps one bitline of a cell from VDD down through a kit inverter,
+with the wordline and the other line at VDD, and prints the line voltage at which the cell
+flips (``write_trip_mv``, the lower of a cell written to 0 and one written to 1). The
+project row ``write_trip`` holds mean minus 3 sigma of 50 samples to 50 mV at every corner.
 
 ``benches/sa_offset.sp`` holds every wordline low and the precharge and write driver
 off, and ramps BL - BLB through 5 kOhm from -30 mV to +30 mV, 2.5 mV a cycle, while
@@ -437,38 +516,59 @@ Results
 
 All figures are from the schematic.
 
-``benches/sense_amp.sp``, 50 mV at VDD - 0.1 V:
+``benches/sense_amp.sp`` with ``tsense`` at 0.2 ns, ``signoff sim signoff/linebuf.toml
+sense_amp --corner C``. The split at SAE is the cell's own, so it grows with the corner's
+cell current. The kickback is the drop of the higher line after SAE rises.
 
-======  ======  ======  =================  =================  ===========
-Corner  VDD     Temp    SAE to Q, 1 (ps)   SAE to Q, 0 (ps)   Q glitch
-                                                              (mV)
-======  ======  ======  =================  =================  ===========
-tt      1.20 V  27 C    377                337                21
-ss      1.08 V  -40 C   676                610                18
-ff      1.32 V  85 C    272                236                24
-sf      1.08 V  -40 C   507                468                18
-fs      1.08 V  85 C    481                424                18
-======  ======  ======  =================  =================  ===========
+======  ======  ======  =======  =======  ==========  ==========  ========  ========
+Corner  VDD     Temp    WL to    split    SAE to Q,   SAE to Q,   Q glitch  kickback
+                        SAE      at SAE   1 (ps)      0 (ps)      (mV)      (mV)
+                        (ps)     (mV)
+======  ======  ======  =======  =======  ==========  ==========  ========  ========
+tt      1.20 V  27 C    109      288      298         269         26        562
+ss      1.08 V  -40 C   52       41       538         493         21        450
+ff      1.32 V  85 C    133      521      205         189         30        657
+sf      1.08 V  -40 C   74       106      401         380         23        467
+fs      1.08 V  85 C    88       171      384         337         23        515
+======  ======  ======  =======  =======  ==========  ==========  ========  ========
 
-With a 100 mV split (a hand copy of the bench) SAE to Q is 355 ps at tt and 634 ps at
-ss. Both miss their targets, about 0.3 ns at tt and 0.55 ns at the slowest corner.
+A fixed WLEN to SAE time places SAE only 52 ps after the wordline at ss, where ctrl waits
+177 ps, so this bench gives the SA's resolution at a small split rather than the macro's
+timing. The read cells end split by more than 99.99 % of the rail at every corner, so the
+kickback does not disturb them.
 
-``benches/write.sp``:
+``benches/write.sp``, ``signoff sim signoff/linebuf.toml write --corner C``:
 
-======  ===========  ===============  ===============  ===============
-Corner  WEP window   Time left (ps)   Time left (%)    Restore (ps)
-        (ps)
-======  ===========  ===============  ===============  ===============
-tt      490          249              50.9             224
-ss      483          119              24.7             325
-ff      493          292              59.4             162
-sf      500          175              35.0             238
-fs      471          195              41.5             304
-======  ===========  ===============  ===============  ===============
+======  ========  ========  =========  ===========  ===========  ==========  ========
+Corner  WL        WEP       WEP after  flip to end  flip to end  time left   restore
+        window    window    WL (ps)    of WL (ps)   of WEP (ps)  (%)         (ps)
+        (ps)      (ps)
+======  ========  ========  =========  ===========  ===========  ==========  ========
+tt      380       529       70         234          304          57.3        211
+ss      577       825       113        336          449          54.5        305
+ff      278       384       51         170          220          57.2        152
+sf      455       659       93         233          326          49.5        220
+fs      459       642       84         295          380          59.0        289
+======  ========  ========  =========  ===========  ===========  ==========  ========
 
-The written cell ends split by more than 99 % of its rail at every corner. The target
-of 30 % of the window is set at sf and holds there. At ss the write completes with
-24.7 % left.
+The written cell ends split by more than 99.99 % of its rail at every corner.
+
+``benches/write_margin.sp`` and ``benches/write_trip.sp`` under mismatch, 50 samples of
+signoff's fixed seeds a corner (``signoff sim signoff/linebuf.toml write_margin write_trip -j 2``):
+
+======  ====================  ====================
+Corner  time left (%)         write trip (mV)
+        mean / sigma / m-3s   mean / sigma / m-3s
+======  ====================  ====================
+tt      57.3 / 1.5 / 52.9     210.1 / 16.9 / 159.3
+ss      53.8 / 1.9 / 48.1     143.8 / 15.5 / 97.3
+ff      57.7 / 1.3 / 53.8     281.5 / 16.6 / 231.7
+sf      50.1 / 2.4 / 43.1     131.0 / 15.2 / 85.4
+fs      58.7 / 1.4 / 54.5     227.4 / 14.9 / 182.5
+======  ====================  ====================
+
+The smallest time left under mismatch is 43.6 % (sf) and the smallest write trip 93.9 mV
+(sf). WEP outlasts the wordline in every sample, by at least 43.7 ps (ff).
 
 ``benches/sa_offset.sp`` under mismatch, hand samples with ``.option seed=1`` upwards
 and section ``mos_<corner>_mismatch``:
@@ -486,6 +586,69 @@ fs      20       -2.1         6.4           -11.0 to 11.6
 The first 20 samples at tt give a mean of -2.1 mV and a sigma of 6.4 mV. Without
 mismatch the bench reads between -0.8 and -1.1 mV at all five corners. ``signoff sim``
 at tt with 50 samples gives a sigma of 7.1 mV.
+
+The schematic figures above were made with the earlier 8/0.25 input pair and NMOS latch and
+with the input-pair drain resets, and have not been rerun with the present sizes.
+
+Energy and offset on the extracted column
+-----------------------------------------
+
+The energy figures are from a debugging copy of ``benches/column_read.sp`` at tt on the
+extracted column, in which the PMOS of the sense amplifier and of the precharge take their
+sources from supplies of their own. It reads row 15 (0) and row 14 (1), then writes both
+back inverted, with a 5 ns period, 0.5 ns of wordline and SAE 0.2 ns after the wordline
+input. Energy is counted per column over a whole cycle. The kickback is the drop of the
+higher bitline after SAE rises, and the delay runs from SAE at 50 % to the falling output
+at 10 % of VDD. The offset is ``signoff sim signoff/linebuf.toml sa_offset --corner tt
+--samples 30``.
+
+======================================  ============  ============
+Figure (extracted column, tt)           before        now
+======================================  ============  ============
+SA energy a read, 0 / 1 (fJ)            102.7 / 103.7 57.9 / 58.9
+precharge energy a read, 0 / 1 (fJ)     35.5 / 35.4   35.5 / 35.1
+precharge energy a write, 1 / 0 (fJ)    73.2 / 75.0   63.2 / 64.6
+kickback, read 0 / read 1 (mV)          372 / 358     237 / 218
+SAE to output, read 0 / read 1 (ps)     358 / 343     236 / 220
+offset mean / sigma, 30 samples (mV)    -3.5 / 12.0   -1.3 / 9.4
+offset range (mV)                       -40.7 to 14.9 -22.2 to 22.9
+======================================  ============  ============
+
+Most of the earlier extracted offset came from the input-pair drain resets. While SAE rises,
+the tail conducts before the 0.15/0.13 drain resets are off, and their threshold mismatch
+(about 28 mV sigma each) feeds unequal currents into the two drains, the nodes on which the
+input pair integrates its signal. Removing them alone, at the earlier sizes, brought the
+sigma from 12.0 to 5.3 mV (30 samples on the earlier extraction). That margin paid for
+halving the NMOS latch and the input pair, which carry most of the capacitance that every
+read swings. The SA is faster than before, because its internal nodes are lighter.
+
+The macro was rerun with this SA and the earlier ctrl (extracted column, ``signoff sim
+signoff/linebuf.toml access --corner C`` and ``power --corner tt``). Every row of the access
+testbench is met at all five corners. The figures of the present design, this SA with the
+lean ctrl, are those of the CI run under ctrl and the whole macro.
+
+======  =========  ==========  ==========  ===========  ===========
+Corner  access     wake        split at    Q margin     read errors
+        (ns)       margin      SAE (mV)    (ps)         (bits)
+                   (ps)
+======  =========  ==========  ==========  ===========  ===========
+tt      2.006      176.8       217.0       617.8        0
+ss      2.873      184.4       186.6       639.2        0
+ff      1.579      165.5       227.7       588.5        0
+sf      2.340      291.7       174.0       595.9        0
+fs      2.600      244.3       218.3       800.4        0
+======  =========  ==========  ==========  ===========  ===========
+
+With the sense amplifier alone resized, the power at tt is 0.285 mW, down from 0.332 mW
+(``power`` at tt, with the earlier ctrl). The keep-alive controller's own power (about
+0.05 mW by the plan's estimate, not yet measured) is not in this figure. With the lean ctrl
+of the next section as well, the figure is given there. ``write_margin`` at sf with 20 samples
+gives a ``write_left`` of 40.1 % (mean minus 3 sigma), against 30 %.
+
+The mean offset is set by how SAE couples to the two halves. The SAE drop on Metal4 ran on
+the SO side only, with 0.26 fF to BL against 0.08 fF to BLB, and it moved the offset without
+mismatch to -5.7 mV. An idle mirror of the drop on the SOB side brought that figure to
+-2.1 mV.
 
 Design failures
 ---------------
@@ -516,29 +679,251 @@ lagged the losing output. A 0.2 um equalizer between SO and SOB, paid for from t
 output reset devices, removed the error at every corner. The offset bench also fires
 SAE every 3 ns, because at ss a near-balanced input needs more than 0.8 ns to resolve.
 
-**A cross-coupled PMOS keeper slowed the write.** The first write driver also held
-the undriven line with a WEP-enabled cross-coupled PMOS pair. At sf it left 27.8 % of
-the WEP window. The far cell read the undriven line down to 0.78 V before the keeper
-turned on, the keeper device on the falling line conducted while the other line sagged, and the
-enable inverter took 0.3 um of the WEP budget from the foot. Without the keeper and with
-a 1.2 um foot the write leaves 35.0 % at sf.
+**A cross-coupled PMOS keeper slowed the write.** The first write driver held the undriven
+line with a WEP-enabled cross-coupled PMOS pair. At sf it left 27.8 % of a fixed 0.5 ns WEP
+window. The far cell read the undriven line down to 0.78 V before the keeper turned on, the
+keeper device on the falling line conducted while the other line sagged, and the enable
+inverter took 0.3 um of the WEP budget from the foot. Without the keeper and with a 1.2 um
+foot the write left 35.0 % at sf. The pair was then restored with minimum devices on a
+header that conducts only inside WEP (the cross-coupled driver that the specification names),
+which left 31.9 % at sf and 19.6 % at ss with the fixed window. With the windows that ctrl
+now makes, the write leaves 49.5 % at sf and 54.5 % at ss (``write``, schematic).
 
 **A high dout threshold let Q move on a repeated read.** With 0.8 um PMOS in the input
 inverters, a read of the value already on Q moved Q by 111 mV at ff, because the losing
 SA output dipped below the inverter threshold. With 0.6 um the movement is 24 mV, at a
 cost of 23 ps at ss.
 
+**The drain resets set the extracted offset.** The extracted column gave a sigma of
+12.0 mV against 7.1 mV on the schematic, with one sample at -40.7 mV. Removing the mismatch
+of the reset devices alone moved that sample to -12.9 mV. The tail turns on while the
+minimum drain resets still conduct, so their mismatch is injected straight into the drains.
+Without them the sigma was 5.3 mV (30 samples, earlier extraction), and they were removed.
+
+**Halving the NMOS latch alone gave nothing.** With the drain resets in place, a 4/0.25
+NMOS latch read 12.7 mV (30 samples, earlier extraction), no better than before, so the
+resets had to go first.
+
+**An output track ran beside the other side's drain.** SO ran on Metal2 at both sides of
+the BL_DRAIN track, with 4.5 fF between them. When BL is the higher input, BL_DRAIN falls
+first and drags SO, the output that must stay high, so the coupling worked against the
+decision. The drain tracks now sit on the far side, where each output runs beside the drain
+of its own side (SO to BLB_DRAIN 1.4 fF, SO to BL_DRAIN 0.5 fF), a coupling that helps the
+decision.
+
+**A wider equalizer was not kept.** A 0.5 um output equalizer with the halved devices gave
+9.5 mV on the earlier extraction, and it adds 0.3 um of PMOS to the SAE load.
+
+**The lower end dummy floated.** Its ground bar stopped above the tail, so all of its
+terminals sat on a net of their own. The LVS drops shorted devices, so it still matched.
+The bar now runs down to the bottom ground rail.
+
+**The output pair was wider than its load.** MQP and MQN were 2/0.13 and 1/0.13 um for the
+10 fF on Q, with a 0.4/0.8 um set inversion to drive the 2 um gate. They are now 1.2/0.6 um
+behind 0.25/0.5 um, which takes dout from 18.1 to 15.9 uW for 16 bits at tt (split copy of the
+power deck). With the smaller SAE driver of the same change, Q crosses mid-rail 17 ps later
+after SAE at tt. The access time at ss rose from 3.088 to
+3.215 ns (``access`` at ss, extracted column, with the ctrl changes of the same run).
+
 ctrl and the whole macro
 ========================
 
 ctrl captures CE, WE, A[3:0] and D[15:0] in pulse latches that are transparent for a short
 capture pulse after the CLK rise. The pulse is gated by a latch that is armed only while CLK
-and ACT are both low, so a CLK rise during an access, or a runt pulse, never opens a second
-capture. ACT is set straight from CLK and cleared at the end of the self-timed cycle. A
-chain of long-gate inverters gives the header its time to lift the rail before WLEN, and
-a replica bitline with two cell-sized stacks times SAE and closes the wordline. The write
-window ends two gate delays after the replica fires, and the precharge and the end of
-ACT follow from delayed taps.
+and the run latch are both low, so a CLK rise during an access, or a runt pulse, never opens a
+second capture. The run latch is set straight from CLK and cleared at the end of the
+self-timed cycle, and its buffered copy ``busy`` starts every internal delay. ACT, which
+enables both predecoders, is the NAND of ``busy`` and ``armed_b`` with one inverter after it.
+``armed_b`` rises only as the capture pulse that loads the address latches ends, so the
+predecoders never decode the address of the last access. The internal delays start from
+``busy`` rather than from ACT, so a cycle whose capture pulse never completes still ends.
+
+SAE is an inverter-chain delay from CLK, as the specification names it. The chain runs from
+CLK through the run latch, ten inverters with 0.35 to 0.37 um gates (the wake delay, which
+gives the header its time to lift the rail before WLEN), and the replica stage, to the SAE window
+gate and its taper. The replica stage is one stage of that chain: two stacks sized as the cell's pass gate
+and pull-down (0.15/0.13 over 0.60/0.13) discharge a node loaded by a 2 x 3.6 um MIM from the
+end of the wake delay, so its delay follows the cell current at the skewed corners. The
+replica output also closes WLEN, so the wordline falls a few gates after SAE rises. SAE stays
+high for eight more long-gate inverters and a NAND2, then the precharge returns and, three
+long-gate inverters and a NAND2 later, the run latch is cleared. Both NAND2 gates also take
+the start of their own chain, so each chain returns one gate after its input does. The
+replica pull-downs are gated by ``busy``, so the replica node refills as soon as the cycle
+ends.
+
+A write uses the same chain without SAE. While WE is captured high, the second replica stack
+is held off by a NOR2 of ``run_b`` and ``we_q``, and a PMOS switch adds a second MIM
+(2 x 3 um) to the replica node, which lengthens the wordline window for the far cell to flip. WEP rises from the eighth stage of the wake delay, two stages ahead of WLEN, so
+the write driver has pulled the bitline most of the way down when the wordline opens. It
+falls seven inverters after the replica fires, so it outlasts the wordline at every corner.
+
+The drivers of the lines across the 16 columns are sized for the extracted column, whose
+wiring a column carries is listed below with the gate load and the estimate that
+``spice/linebuf.spice`` adds across the columns.
+
+=======  ====================  =====================  =================  ====================
+Line     wire a column (fF)    gates a column (um)    linebuf estimate   taper in ctrl
+                                                      (fF)               W n / p (um)
+=======  ====================  =====================  =================  ====================
+SAE      5.0                   1.2 NMOS, 1.2 PMOS     10                 0.8/1.2, 1.8/2.7,
+                                                                         6/9
+WEP      5.9                   1.35 NMOS, 0.3 PMOS    10                 1.5/2.25, 5/7.5
+PCH_B    1.4                   2.0 PMOS               10                 3/4.5 from the
+                                                                         0.8/0.6 NAND2
+WLEN     (estimate only)       0.6 NMOS, 0.6 PMOS     10                 0.3/0.45, 0.5/0.75,
+                                                                         2/3
+=======  ====================  =====================  =================  ====================
+
+The long-gate stages of the wake, SAE width and done delays are drawn at the least width
+(0.15/0.22 um). The delay of such a stage is its own gate charge over its own current, so it
+depends on L and hardly on W, while the charge per cycle falls with W. A stage that drives a
+gate outside its chain keeps 0.3/0.45 um, so the edges into the WEP gate (eighth wake stage),
+the replica and WLEN gates (tenth wake stage) and the NAND2 gates are unchanged, and the first
+SAE width stage keeps its width because it loads the replica output. The narrow wake stages
+are 0.37 um long, which gives back the delay that the narrower devices and the lighter
+``busy`` line lose.
+
+The segment rails differ by segment, since the rail of a far segment runs past the nearer
+rows to its header slices: VVDD0 carries 13.6 fF of wire a column, VVDD1 18.2 fF, VVDD2
+27.5 fF and VVDD3 33.2 fF, so segment 3 carries about 530 fF across the 16 columns on top
+of its cells. BL and BLB carry 28.7 and 28.3 fF and SO and SOB about 13 fF each.
+
+With the column simulated from its extraction (capacitance only), ``signoff sim
+signoff/linebuf.toml access --corner C`` gives the figures below. The wake margin is the
+smallest of the eight accesses, and every one of them is the write or read of word 15, whose
+segment rail is the heaviest. The access time is the worse of the two reads of word 15, and
+the split and the Q margin the smallest of the four reads. The table was made with the
+lean ctrl and the earlier sense amplifier, and the figures in parentheses are those of the
+same bench before the energy changes described under energy per cycle. The present design
+(lean ctrl and resized sense amplifier) gives the row below in the CI run at commit 1909679
+(``.ci/run`` on a clean clone, 2026-12-24, extracted column), with no read error and the
+other segments' HDR_B at 99.88 % of VDD or more.
+
+======  ===============  ===============  ===============  ===============  ==========  ===========
+Corner  access           wake             split at         Q margin         other       read errors
+        (ns)             margin           SAE (mV)         (ps)             HDR_B       (bits)
+                         (ps)                                               (% of VDD)
+======  ===============  ===============  ===============  ===============  ==========  ===========
+tt      2.139 (2.073)    203.3 (166.6)    190.7 (190.6)    482.4 (545.0)    99.89       0
+ss      3.215 (3.088)    243.1 (175.5)    157.0 (163.9)    373.1 (420.3)    99.91       0
+ff      1.656 (1.612)    182.4 (160.8)    202.9 (199.7)    487.5 (551.0)    99.89       0
+sf      2.566 (2.476)    336.8 (291.2)    139.9 (155.5)    393.6 (450.0)    99.92       0
+fs      2.765 (2.679)    274.5 (244.0)    189.3 (190.3)    631.9 (720.6)    99.89       0
+======  ===============  ===============  ===============  ===============  ==========  ===========
+
+===============  =======  =======  =======  =======  =======
+CI run           tt       ss       ff       sf       fs
+===============  =======  =======  =======  =======  =======
+access (ns)      2.064    2.999    1.615    2.420    2.672
+wake (ps)        203.3    243.6    182.3    336.9    274.7
+split (mV)       216.3    177.0    227.8    158.9    213.4
+Q margin (ps)    558.9    587.6    532.7    541.5    725.7
+===============  =======  =======  =======  =======  =======
+
+Every row of the specification and of the project on this bench is met at all five corners.
+``signoff sim signoff/linebuf.toml second_edge --corner C`` reads all 64 bits back with no
+error at tt and ff. It read them all at the five corners before the energy changes, and ss,
+sf and fs were not rerun. ``signoff sim signoff/linebuf.toml write_margin --corner C
+--samples N`` gives the ``write_left`` figures below (mean minus 3 sigma, extracted column),
+against 30 %. The single-bench rows below were made with the lean ctrl and the earlier
+sense amplifier. In the CI run at commit 1909679, with the present design and signoff's 50
+samples, write_left reads 51.8 %, 52.0 %, 48.5 %, 44.8 % and 53.0 % at tt, ss, ff, sf and fs,
+and second_edge and the pattern read every bit with no error at all five corners.
+
+=============================  ======  ======  ======  ======  ======
+write_left, m-3s               tt      ss      ff      sf      fs
+=============================  ======  ======  ======  ======  ======
+before the energy changes, 10  50.8 %  46.6 %  50.1 %  39.9 %  52.2 %
+present ctrl, 20 samples               48.4 %          39.9 %
+=============================  ======  ======  ======  ======  ======
+
+Before the energy changes, ``signoff sim signoff/linebuf.toml pattern --corner tt`` read all
+512 bits back with no error, every read toggles all 16 bits and the rails are held in retention for 39.85 ns
+(extracted column). The pattern was not run at the other corners with that ctrl by itself.
+
+The access time at ss is 2.999 ns in the CI run, inside the 4.0 ns limit but above the 2.0 ns
+design target,
+because the wake delay now waits for the heavier rail. A write cycle at ss clears the run
+latch 4.12 ns after CLK and a read 3.82 ns after it (debugging copy of the ``access`` deck
+at ss, extracted column, before the energy changes below, which end the cycle earlier), so
+the cycle fits the 5 ns clock of the pattern and second_edge
+benches.
+
+The figures below come from ``signoff sim signoff/linebuf.toml access --corner C`` and
+``signoff sim signoff/linebuf.toml write --corner C`` on the schematic netlists, with the
+earlier ctrl and the column's estimated wire loads. Times count
+from the CLK crossing at 50 %. The Q margin is the time from the last Q bit within 10 % of its
+rail to SAE falling. The wordline-to-SAE time and the Q margin are the smallest of the four
+reads, and the time from SAE rising to the wordline falling is the largest. The other-segment figure is the lowest HDR_B of
+a segment that is not accessed, over all eight accesses.
+
+======  =========  ==========  ==========  ========  ===========  ===========  ==========
+Corner  access     wake        split at    WL to     Q margin     SAE to WL    other HDR_B
+        (ns)       margin      SAE (mV)    SAE (ps)  (ps)         falling      (% of VDD)
+                   (ps)                                           (ps)
+======  =========  ==========  ==========  ========  ===========  ===========  ==========
+tt      1.599      275.1       301.1       115       372          144          99.999
+ss      2.423      293.5       279.7       188       295          238          99.999
+ff      1.213      240.7       298.1       79        387          96           99.998
+sf      1.934      301.3       219.7       131       323          181          99.999
+fs      2.087      366.9       315.5       150       479          178          99.998
+======  =========  ==========  ==========  ========  ===========  ===========  ==========
+
+Every read returns its word and toggles all 16 Q bits at every corner.
+
+The wordline and WEP windows of a write are listed with the write driver. WEP rises 55 ps
+(ff) to 134 ps (ss) before the wordline and falls 51 ps (ff) to 113 ps (ss) after it.
+
+Before these changes the same access run with the resized cell gave 2.681 ns, 371.4 ps of
+wake margin and 622.7 mV at SAE at ss, and HDR_B of the previous segment fell to -3.8 % of
+VDD.
+
+Energy per cycle
+----------------
+
+A copy of the power deck had a zero-volt source in series with the VDD pin of every block of
+the macro, of every ctrl instance and of the device groups of dout0, and averaged each over
+two writes and two reads (40 to 80 ns) at tt with the extracted column. For the earlier ctrl
+the copy gave 333.6 uW for VDD and VDDA together, against 331.7 uW over the 320 ns window of
+``signoff sim signoff/linebuf.toml power --corner tt``, so the four cycles stand for the whole
+run. The table lists the earlier ctrl and dout beside the present ones.
+
+=================================================  ==========  ==========
+Supply (uW, tt, split copy of the power deck)      earlier     present
+=================================================  ==========  ==========
+ctrl, SAE window gate and taper                    18.3        16.8
+ctrl, WEP window gates and taper                   18.5        18.4
+ctrl, PCH_B window gate and taper                  16.9        14.9
+ctrl, WLEN window gate and taper                   9.3         9.0
+ctrl, wake, SAE width, write hold and done delays  18.4        13.4
+ctrl, capture clock (G, GB and pulse width)        8.1         8.1
+ctrl, replica and write load                       6.7         5.2
+ctrl, data and WE latches                          4.9         4.9
+ctrl, address latches                              1.6         1.6
+ctrl, ACT driver                                   4.4         4.5
+ctrl, other gates                                  11.1        10.7
+ctrl                                               118.1       107.4
+dout, 16 bits                                      18.1        15.9
+column, 16                                         168.0       166.7
+predec, 2                                          10.4        10.2
+wl_driver, 16                                      7.8         7.9
+segctl, 4                                          1.4         1.4
+VDD and VDDA                                       333.6       319.1
+=================================================  ==========  ==========
+
+``signoff sim signoff/linebuf.toml power --corner tt`` gives 0.3173 mW with the present ctrl
+and dout and the earlier sense amplifier (0.3317 mW before). With the resized sense amplifier
+as well, the same run gives 0.2713 mW, which the CI run at commit 1909679 repeats (0.2713 mW).
+That is within the specification's 0.3 mW for the macro's own supplies, but keepalive's own
+power is not yet in the figure, and the plan's estimate of 0.05 mW for it is more than the
+remaining 0.029 mW.
+
+Most of what remains in ctrl is the charge of the lines it drives. The last stages of SAE
+(12.8 uW), WEP (14.0 uW), PCH_B (12.1 uW), WLEN (6.0 uW) and ACT (4.5 uW) charge the extracted
+wiring and gates of the table above, and each line switches once in a cycle of its kind. In
+dout, the 10 fF on each Q takes 5.8 uW of the 15.9 uW, because each output rises on every other
+read, and the input inverters, the set inversion and the output pair's own charge take most of
+the rest.
 
 Design failures
 ---------------
@@ -574,3 +959,493 @@ crossed data inputs only. A cross-coupled PMOS pair on a header that conducts on
 WEP now holds the line that must stay high. With minimum-width devices the write at sf,
 -40 C and 1.08 V keeps 31.9 % of a 0.5 ns WEP window (``benches/write.sp``, schematic),
 against 35.0 % without the pair. At ss, -40 C it keeps 19.6 %.
+
+**The previous segment woke on every segment-changing access.** ACT was set straight from
+CLK and enabled both predecoders 180 to 280 ps before the captured address settled at ss, so
+the segment of the last access received a full select. Reading word 0 after word 15 at ss,
+HDR_B of segment 3 fell to -0.04 V (``access`` at ss, schematic). ACT is now gated by
+``armed_b``, which rises as the capture pulse ends. The address now settles 52.9 ps before
+ACT rises at ss and 35.4 ps at ff (``decode``), every segment that is not accessed keeps
+HDR_B above 99.99 % of VDD, and the wake margin falls from 371 to 278.9 ps at ss (``access``).
+
+**The replica was tuned for the long pass gate.** With the resized cell (0.15/0.13 pass gate,
+0.60/0.13 pull-down) and the old replica stacks (0.15/0.40 over 0.30/0.13), SAE rose 410 ps
+after the wordline at ss and found 623 mV on the bitlines, and the input pair's kickback then
+pulled the higher line down by 0.41 V with the wordline still open. The stacks are now sized
+as the cell and the MIM was cut from 3 x 2.7 um to 2 x 2.4 um. A first trial started the
+replica from WLEN instead of the end of the wake delay, as the plan suggests. The SAE window
+gate and its taper alone take about 400 ps at ss, against 200 ps from WLEN to the wordline,
+so that trial fired SAE 600 ps after the wordline with 890 mV. The replica therefore still
+starts at the end of the wake delay.
+
+**SAE fell before Q had settled.** SAE was 615 ps wide at ss and Q reached 90 % of its rail
+only 56 ps before SAE fell (``access`` at ss, schematic, resized cell). The SAE width now
+comes from seven long-gate inverters instead of five, and Q settles 307 ps before SAE
+falls at ss.
+
+**WEP ended before the wordline.** The write window and the wordline both ended seven gates
+after the replica fired, and WEP fell 30 to 70 ps before the wordline. The write hold is now
+seven inverters instead of three, and WEP falls 51 ps (ff) to 113 ps (ss)
+after the wordline (``write``).
+
+**The faster replica cut the write window.** Once the replica was retimed for the read, the
+wordline window of a write fell to 380 ps at ss and 152 ps at ff, and the far cell flipped
+with 30.8 % of the WEP window left at ss and 27.8 % at ff, before mismatch (``write``,
+schematic). A write now switches a second MIM onto the replica node through a PMOS, which a
+read never sees. A PMOS passes the full precharge to that MIM, and its own 0.5 um PMOS
+refills it between accesses (see below for its later sizes), so a long idle
+time cannot leave it low and trip the replica
+early by charge sharing.
+
+**The cycle did not recover within a 5 ns clock at ss.** With the cell-sized stacks, the
+replica pull-downs held the replica node low against its 0.5 um refill PMOS until the end of
+the wake delay fell, 0.9 ns after the cycle ended, and the longer SAE chain then had to
+return through all its stages before the run latch could be set again. In the second_edge
+run at ss the done signal was still low 5 ns after the previous read, so the runt write
+that followed set the run latch and lost it as CLK fell, and word 2 kept its old data
+(8 bit errors, ``second_edge`` at ss, schematic). The replica pull-downs are now gated by
+``busy``, and the last stage of the SAE width chain and of the done delay is a NAND2 that
+also takes the start of its chain, so both return one gate after their input.
+
+**The wordline opened before the extracted rail had woken.** On the extracted column
+segment 3 carries about 530 fF of rail wiring against 32 fF in the estimate, and its rail
+took 735 ps at ss, 803 ps at fs and 563 ps at ff from HDR_B at 10 % to VVDD at 90 % of VDD.
+With six stages of wake delay the wake margin was -262 ps at ss (write of word 15,
+``access`` at ss, extracted column). The wake delay that each corner needed was 1.62 (ss),
+1.50 (fs) and 1.67 (ff) times the delay of the six stages, so the inverter chain already
+followed the header across the corners, hot ones included, and it only had to be longer.
+It is now ten stages with 0.35 um gates, which gives the margins of the table above.
+
+**WEP could not drive its extracted load.** WEP carries 5.9 fF of wire in each column, and
+the 1.5/2.25 driver left it rising slowly to about 0.9 V within a wordline window of about
+0.4 ns. BLB came down only to about 0.4 V and the written cell kept its data
+(``second_edge`` at tt, 16 bit errors, extracted column). In the ``access`` run at ss the two
+writes failed in the same way, so the reads with SLEEP low returned the old words (32 read
+errors). The WEP taper is now 1.5/2.25 and 5/7.5 behind a 0.6/1.8 NOR2, the write MIM was
+doubled to 2 x 20 um, and WEP starts from the eighth wake stage. The bitline then falls
+before the wordline opens and the far cell of word 15 flips 250 ps after the wordline at
+ss, with 54.9 % of the WEP window left before mismatch (debugging copy of ``access`` at ss,
+extracted column).
+
+**SAE rose slowly and the latch resolved late.** The 3/4.5 SAE driver took about 250 ps
+from 10 to 90 % on the extracted lines, and with 13 fF on SO and SOB the sense amplifier
+needed about 750 ps from SAE to Q at ss. Q settled 79 ps before SAE fell (``access`` at ss,
+extracted column). The taper is now 0.8/1.2, 2.5/3.75 and 8/12, and the SAE width chain has
+eight long-gate stages instead of six. The faster SAE edge crosses 50 % earlier, so the
+replica MIM grew from 2 x 2.4 um to 2 x 3.6 um to keep about 160 mV at SAE at ss.
+
+**The doubled write load started empty.** The plate of the kit's MIM sits behind a 55 mOhm
+resistor inside its subcircuit, so the deck's initial condition on the write load node does
+not hold, and the 0.5 um refill PMOS had not refilled the 2 x 20 um MIM by the write 0.5 ns
+into ``benches/write_margin.sp``. The replica then fired early and ``write_left`` came to
+25.5 % at ss (mean minus 3 sigma of 10 samples, extracted column). The same slow refill would
+meet a write that closely follows another write. The refill PMOS is now 2.0 um.
+
+**Narrow delay stages ran early and moved the replica.** The first energy cut drew every
+long-gate stage and the write hold chain at 0.15/0.22 um. WLEN then rose 26 ps earlier at tt,
+which would take the 160.8 ps wake margin at ff below 150 ps. The first SAE width and write
+hold stages load the replica output, and with them narrowed the replica fired earlier, so the
+wordline window fell from 273 to 248 ps on a read and from 449 to 417 ps on a write, and WEP
+outlasted WLEN by 29 ps less (split copy of the power deck at tt, extracted column). The narrow
+wake stages were lengthened to 0.36 um, every stage that loads the replica output or drives a
+gate outside its chain keeps 0.3/0.45 um, and the write hold chain keeps its 0.3/0.45 um stages.
+
+**The line drivers were tapered for speed alone.** The 3/4.5 PCH_B driver was reached through
+0.6/0.9 and 1.5/2.25 inverters, which took 4.2 uW at tt, and the SAE and WLEN tapers had a
+fan-out of about 3 a stage. PCH_B is now driven straight from a 0.8/0.6 NAND2, which takes
+2.8 uW, and PCH_B rises 58 ps sooner after the clock at tt. SAE ends in 6/9 behind 1.8/2.7
+instead of 8/12 behind 2.5/3.75, and the middle WLEN stage is 0.5/0.75 instead of 0.8/1.2.
+The SAE and WLEN tapers now take 16.8 and 9.0 uW instead of 18.3 and 9.3 uW (split copy of the
+power deck at tt). The slower SAE edge and the smaller dout output pair cut the Q margin at ss
+from 420.3 to 373.1 ps (``access`` at ss, extracted column).
+
+**The write load cost more than the write needed.** Every write discharged the 2 x 20 um
+write MIM together with the read MIM, and refilling it took 2.7 uW at tt. The second replica
+stack is now held off during a write, so the write window comes from half the read current.
+A first trial with 2 x 8 um, half the old charge for half the current, lengthened the write
+wordline window at tt from 458 to 581 ps, because the read MIM and the devices on the replica
+node now also discharge through one stack and give most of the old window on their own. With
+2 x 3 um the window is 465 ps, the refill PMOS is back at 0.5 um, and the replica and write
+load take 5.2 uW with the NOR2 instead of 6.7 uW (split copy of the power deck at tt).
+One stack carries more mismatch than two, so ``write_left`` at sf came to 39.9 % with a sigma
+of 2.8 %, against 42.0 % and 2.1 % with both stacks and the 2 x 20 um load (``write_margin``
+at sf, 20 samples, extracted column). The NOR2 adds a gate to ``run_b`` and the lighter
+``busy`` line starts ACT sooner, yet at ss the address still settles 54.0 ps before ACT rises
+and the stale select peaks at 15.5 mV, against 53.3 ps and 16.0 mV in the decode table
+(``decode`` at ss).
+
+**The lighter busy line took wake margin at ff.** With the 0.5 um write-load refill PMOS,
+``busy`` carries 1.5 um less gate and the whole chain starts earlier, ACT and the header
+included, but the wake margin at ff fell from 158.1 to 154.4 ps, against 160.8 ps before
+the energy changes (``access`` at ff, extracted column). The narrow wake stages were
+lengthened from 0.36 to 0.37 um, which gives the margins of the table above.
+
+testbenches of the whole macro
+==============================
+
+
+The benches of the whole macro (pattern, access, leak, power, second_edge and powerup)
+share their pin drivers (``benches/pins.spice``, kit inverters on a bench supply of their
+own) and their stimulus, typed out as PWL sources by ``scripts/stimulus.py``. Each loads
+every Q with 10 fF.
+
+Start state
+-----------
+
+``scripts/netlist_top.py`` types the start state of the array (``benches/start_state.ic``)
+and a closing control block (``benches/start_check.spice``) that every bench with a start
+state includes. The array starts in the inverse of the checkerboard that the pattern, the
+access and the power bench write first (even words 0xAAAA, odd words 0x5555), so every
+write of their first pass flips its cells. The access bench chooses its priming reads
+(word 14 or 13) so that Q holds the inverse of each measured word, and its writes store
+the inverse of the word held, so every write flips its cells there too. The second_edge
+bench writes the inverse of word 2's start state on the first edge, and the second edge
+would write the inverse of word 6's.
+
+The cell nodes are named as in the extracted column (``xdut.xcolumn0.xcell0_q``), because
+signoff renames the inner nodes of a drawn block only for an instance placed in the deck
+itself. The check block finds the first rise of CLK through 0.5 V and stops the run with an
+error unless every cell is split by at least 80 % of its segment rail in the direction of
+its start state. A cell node that does not exist fails the check as well, since the split
+of that cell then keeps the value of -1 set ahead of it. With the schematic column the
+names miss, so these benches run on the extracted column only.
+
+Retention supply
+----------------
+
+VRET is fed through 100 ohm from the bench's 0.65 V source, as the output impedance of a
+small retention regulator, because each rail going to sleep dumps its charge into the pin.
+The ``leak`` bench prints what VRET sinks between SLEEP rising and the retention window,
+when all four segments go to sleep at once: 690 uA at the peak and 739 fC at ff, 85 C and
+1.32 V (``signoff sim signoff/linebuf.toml leak --corner ff``, schematic column). The
+retention rails stay within 0.53 mV of VRET in that run.
+
+Retention current by supply
+---------------------------
+
+The same ``leak`` run gives the macro's currents below, awake with the clock stopped
+(active idle) and in retention.
+
+=============================  ===============  ===============
+Supply (uA, ff, 85 C, 1.32 V)  active idle      retention
+=============================  ===============  ===============
+VDD (bitlines, periphery)      1.253            1.271
+VDDA (headers, array wells)    0.502            0.029
+VRET                           -0.010           0.147
+total                          1.755            1.447
+=============================  ===============  ===============
+
+The specification's retention ratio counts VDDA and the VRET current it sources: 35.1 %.
+The periphery on VDD is not power-gated, so the whole macro keeps 82.5 % of its idle
+current in retention. Of the VDD current, the 256 off pass gates on precharged bitlines
+take about 0.14 uA (0.53 nA each, ``cell_leak``), against 1.22 uA before the cell was
+resized. The project row ``macro_retention_current`` holds the total at ff to 1.6 uA.
+
+Design failures
+---------------
+
+**The write bench stopped before WEP fell.** ``benches/write_margin.sp`` ran to 3.7 ns and
+read the cells at 3.65 ns. At ss with the extracted column, WEP falls 3.51 to 3.73 ns into
+the run (50 samples), so in the clean-clone sign-off run sample 40 at ss never saw WEP fall
+and gave no value. The bench now runs to 5 ns and reads the cells at 4.95 ns, after every
+window has closed. ``signoff sim signoff/linebuf.toml write_margin --corner ss --samples
+50`` then gives values for all 50 samples, with ``write_left`` at 44.4 % (mean minus 3
+sigma) against 30 %.
+
+**The power-up bench did not finish at ss.** With every supply at 0 V and the leakage of
+-40 C, the nodes of the macro are held so weakly that ngspice's time step collapsed before
+the supplies began to rise: 0.7 ns of the run took more than 6 minutes at ss, while tt, ff,
+sf and fs finish the whole 30 ns in about 40 s. ``benches/powerup.sp`` now sets
+``rshunt=1e12``, 1 Tohm from every node to ground, whose time constant on a 1 fF node is
+1 ms against the 30 ns of the run. The run at ss now takes 48 s, and the four figures at tt
+are unchanged to the printed digits (``signoff sim signoff/linebuf.toml powerup --corner
+ss,tt``).
+
+**The column benches drove SAE from an old share of the driver.** ``sa_offset.sp`` and
+``column_read.sp`` drove SAE through a 0.2/0.3 um inverter, one sixteenth of the first 3/4.5
+um SAE driver, while ctrl now ends in 6/9 um. Both now use 0.375/0.5625 um. The faster edge
+moves the offset sigma at ff from 10.38 mV (CI run at commit 1909679) to 10.86 mV
+(``signoff sim signoff/linebuf.toml sa_offset --corner ff --samples 50``), and the bitline
+split at the SAE rise to 511.4, 289.8, 710.8, 338.6 and 412.8 mV at tt, ss, ff, sf and fs
+(``signoff sim signoff/column.toml column_read``), since SAE crosses 50 % earlier. The
+offset at the other corners was not rerun with the new share.
+
+**The offset ramp was narrower than the extracted offset.** ``benches/sa_offset.sp`` swept
+the bitline differential over +-30 mV. On the extracted column the offset sigma is about 12
+mV, so 14 of 250 samples in the sign-off run had decided before the second SAE pulse and
+gave no value, which leaves the widest offsets out of the sigma. The ramp now spans +-60 mV
+(about 5 sigma) in 48 steps of 2.5 mV. ``signoff sim signoff/linebuf.toml sa_offset
+--corner tt --samples 30`` gives a value for every sample: mean -3.5 mV, sigma 12.0 mV,
+from -40.7 to 14.9 mV, against the stretch limit of 10 mV. The schematic column gave 6.1 to
+7.3 mV of sigma (above); the extracted column with 13 fF on SO and SOB and 28.5 fF on each
+bitline has not yet been analysed for the cause of the difference.
+
+Supply and temperature crossings
+--------------------------------
+
+Each block's shortest testbench was also run where supply and temperature pull against the
+process corner: the slow process at 1.32 V and -40 C, the fast process at 1.08 V and 85 C,
+and the typical process at 1.08 V and 85 C, with ``signoff sim signoff/linebuf.toml BENCH
+--corner C --at vdd=V --at temp=T`` on the extracted column (``column_read`` with
+``signoff/column.toml``), 2026-12-24, with the resized sense amplifier and the lean ctrl.
+write_left is mean minus 3 sigma of 10 samples and sa_offset the sigma of 20.
+
+=====================  ==============  ===============  ===============  ===============
+Row                    Limit           ss 1.32 V -40 C  ff 1.08 V 85 C   tt 1.08 V 85 C
+=====================  ==============  ===============  ===============  ===============
+read_access            <= 4.0 ns       1.896            2.158            2.661
+wake_before_wordline   >= 0 ps         70.8             367.3            382.5
+sense_split            >= 100 mV       249.1            188.6            188.5
+sense_hold             >= 150 ps       473.8            644.7            725.5
+idle_headers           >= 90 %         99.88            99.90            99.89
+access_read_errors     0 bits          0                0                0
+second_edge_errors     0 bits          0                0                0
+write_left             >= 30 %         52.9             47.9             50.3
+sa_offset (stretch)    <= 10 mV        7.39             8.48             7.66
+bitline_split          >= 100 mV       604.8            507.4            420.7
+=====================  ==============  ===============  ===============  ===============
+
+The decode bench at the same points gives the address 28.0 ps (ss), 50.4 ps (ff) and
+51.3 ps (tt) ahead of ACT, and a stale select below 22.1 mV. The earlier runs of
+``cell_leak``, ``snm_read`` and ``snm_hold`` (30 samples) met their rows at the three points,
+except the one-cell retention split, which the specification states at ff and 1.32 V. It
+reads 52.5 % at ff, 1.08 V and 60.6 % at tt, 1.08 V, 85 C, because the active-idle current
+falls with VDD while the current at 0.65 V does not, and it stays on the pending list.
+
+The wake margin at ss, 1.32 V and -40 C is the smallest of all runs. It meets the row but
+falls short of the 150 ps that the plan aims at, because the decode and the wordline speed
+up with VDD while the header has to lift the rail further from 0.65 V at a low hole
+mobility, so the margin at this crossing sets the next wake-delay change.
+
+The replica's MIM was run at its cap corner against the opposite MOS corner by copies of the
+``access`` deck with the cornerCAP section edited. With the slow MOS corner and the smallest
+MIM (cap_bcs, 1.08 V, -40 C) SAE comes earliest: 145.2 mV of split at SAE, 2.969 ns of access,
+580.4 ps of sense hold and no read error. With the fast MOS corner and the largest MIM
+(cap_wcs, 1.32 V, 85 C) SAE comes latest: 269.7 mV, 1.627 ns, 539.2 ps and no read error.
+
+layout rule check
+=================
+
+``layout/rules.py`` measures two groups of rules from the kit's "SG13G2 Layout Rules"
+(Rev. 0.4) on a GDS, beside the sign-off's own DRC. It is run as
+``python3 layout/rules.py build/gds/column.gds`` (``make rules``), takes the single top
+cell unless ``--top`` names one, and prints one figure a line.
+
+====================================  ===========  ===============================================
+Figure                                Rule         What is counted
+====================================  ===========  ===============================================
+``lu_b_violations``                   LU.b         N+ parts more than 20 um from a substrate tie
+``lu_b_worst_um``                     LU.b         largest distance from N+ to a tie (um)
+``metal1_wide_space_violations``      M1.e         Metal1 spaces under 0.22 um
+``metal1_10um_space_violations``      M1.f         Metal1 spaces under 0.60 um
+``metal2_5_wide_space_violations``    Mn.e         Metal2 to Metal5 spaces under 0.24 um
+``metal2_5_10um_space_violations``    Mn.f         Metal2 to Metal5 spaces under 0.60 um
+``topmetal2_wide_space_violations``   TM2.bR       TopMetal2 spaces under 5.0 um
+====================================  ===========  ===============================================
+
+The spacing rules apply beside a line wider than 0.3 um (M1.e), 0.39 um (Mn.e), 10 um
+(M1.f, Mn.f) or 5 um (TM2.bR), over a parallel run of more than 1 um, 10 um and 50 um
+respectively. Each violation is also printed as a line of text with the rule, the layer, the
+space, the run and its place in um. The script exits with a message and a non-zero status
+when the GDS is missing or cannot be read, when there is no top cell or several without
+``--top``, when the kit's layer map cannot be read or lacks a layer, and when the cell is
+empty or has nothing on the layers checked.
+
+Layers and derived areas
+------------------------
+
+Layer numbers are read by name from the kit's layer map ``sg13g2.lyp`` under
+``$PDK_ROOT/ihp-sg13g2``. The kit can be changed with ``--kit``, since ``$PDK`` can name
+another kit on a shared machine. The areas follow the layer definitions of the rules
+document, which derives the n+ implant as everything outside pSD and nSD:block, and PWell
+as everything outside NWell and PWell:block.
+
+=================  ==========================================================
+Area               Derived as
+=================  ==========================================================
+N+                 Activ under nSD, or under neither pSD nor nSD:block
+P+                 Activ under pSD that is not N+
+checked N+         N+ outside NWell and PWell:block
+substrate tie      P+ outside NWell and PWell:block
+wide line          metal that survives shrinking by half the width limit
+=================  ==========================================================
+
+LU.b is measured on every part of an N+ area, so a long N+ strip tied at one end fails
+where it runs past 20 um, even though the strip as a whole touches the reach of a tie. The
+reach is the Minkowski sum of the ties with a 256-sided polygon inscribed in the 20 um
+circle. Distances are therefore Euclidean to within about 2 nm, and the error lies on the
+side of a violation. The worst distance is found by bisecting on the reach to one database
+unit. It is left out when there is no N+ outside a well or no tie at all, so that a row on
+it fails rather than passing on nothing. The 1 nm cut that the kit makes along DigiSub
+edges and the isolated PWell over nBuLay are not treated apart, because the column uses
+neither.
+
+For the spacing rules, a line of exactly the width limit is not wide, because shrinking
+by half the limit removes it. Only the sides of a wide part that lie on the metal's outline
+are checked, against every metal edge that faces them, including edges of the same shape
+(a notch). The parallel run is the length over which the two edges face each other, and it
+must exceed the limit by at least one database unit. A space of exactly the limit passes.
+TopMetal2 sides inside IND are skipped, as the rule's note asks. Edge pairs that overlap
+are merged into one violation.
+
+Tests
+-----
+
+``tests/test_rules.py`` draws small layouts with the klayout module and runs the script
+on them. For LU.b it covers a clean case with a known worst distance, a far N+, an N+
+exactly 20 um from a tie and one 20.05 um away, a diagonal at 19.92 and 20.08 um (which
+catches a Manhattan or square reach), a long strip tied at one end and at both ends, two N+
+areas at unequal distances drawn in both orders, and the areas that are not N+ or not ties
+(N+ in NWell, P+ in NWell, Activ under nSD:block or PWell:block, nSD over pSD). For the
+spacing rules it covers the limit space (0.22 um passes and 0.215 um fails beside a 0.31 um
+line), a 0.30 um line beside 0.21 um that must pass, a run of exactly 1 um against 1.05 um,
+runs that end past the wide line, a short wide part, a line end, a notch, either side of
+the wide line, every layer from Metal2 to Metal5 at 0.235 and 0.24 um, the 10 um rules and
+TopMetal2 at their limits, and IND. A missing file, garbled and truncated GDS data, an empty
+file, no top cell, several top cells, an empty cell, a wrong kit (``nokit``) and a broken
+layer map must each fail with no figure printed.
+
+One case is a listed miss (xfail). An N+ corner exactly 20 um from a tie corner on a
+diagonal leaves a sliver of about 2 nm outside the inscribed polygon and is counted as a
+violation.
+
+No results on the column are given yet. This worktree holds no ``build/gds/column.gds``,
+so ``make rules`` fails until ``layout/column.py`` has drawn it.
+
+column layout
+=============
+
+The column is drawn by ``layout/column.py``, which places the kit's sg13_lv PCells for every
+device of ``spice/column.spice`` and draws its own wires, vias, taps and labels. ``make
+layout`` writes ``build/gds/column.gds`` and ``make png`` draws ``doc/column_layout.png``
+from it. No W/L of a leaf cell was changed, and every device is drawn with the fingers of
+its schematic. The 0.15 um devices are the PCell's dog-bone form.
+
+Floorplan
+---------
+
+The 16 bitcells are stacked at a row pitch of 4.21 um, row 0 at the bottom. Below the array
+the periphery follows from top to bottom:
+
+* the four header slices, one a row, each with its drain on its own segment track;
+* the write driver's pull-down half (MDBL, MDBLB, MFOOT and the WEP inverter's NMOS);
+* the VDD n-well with the precharge, the write driver's pull-up half, the sense amplifier's
+  output resets and equalizer, and the PMOS latch;
+* the NMOS latch, the input pair and the tail.
+
+The column pitch is 4.35 um and the column is 110.38 um tall. PCell wells overhang the
+edges by 0.16 um, so the drawn box is 4.67 x 110.38 um (515.5 um2, signoff's
+column.area_um2), and 16 abutted columns take 69.6 x 110.38 um.
+
+==========  ========================================================================
+Layer       Use
+==========  ========================================================================
+Metal1      device wiring, the cell rails (VVDD, VDDA), WL, HDR_B, PCH_B, WEP, SAE and
+            the tie rails, all of them from edge to edge
+Metal2      vertical tracks: BL and BLB at the edges, VSS in the middle of the array,
+            VVDD0 to VVDD3 and VDDA between them; in the periphery the local nets
+Metal3      VVDD0 to VVDD3 across the column at the headers
+Metal4      the SAE drop from the reset devices to the tail, and an idle mirror of it
+            on the SOB side
+==========  ========================================================================
+
+Every port is labelled on metal in the top cell. WL, HDR_B, PCH_B, SAE, WEP, VDD, VDDA
+and VSS run across the column, so the neighbours join. VDD is drawn in four rails and VSS
+in three, each across the column, and the configuration declares both as joined by the
+level above, where the rails are strapped at the array edge. Three abutted copies of the
+column were checked with the kit's deck in a throwaway GDS outside the repository, with
+no error.
+
+Bitcell and bitlines
+--------------------
+
+The cell is drawn as a left half and its mirror image, BL at the left edge and BLB at the
+right. Only the two cross-coupling lines differ, since two mirrored lines would cross: the
+left gate takes QB on the upper line and the right gate takes Q on the lower one. Odd rows
+are placed mirrored, so over the column each storage node and each bitline sees both
+lines equally often. Every cell has its own substrate tie under the pull-downs and its own
+n-well tie on VDDA at the top.
+
+BL and BLB run straight on Metal2 from row 15 to the gates of the input pair. The
+precharge, write driver and sense amplifier devices hang on them in mirrored pairs. The
+WEP track beside BL has an idle copy beside BLB, since without it BL carried 1.55 fF to
+WEP against 0.04 fF on BLB. The extracted loads are 28.72 fF on BL and 28.34 fF on BLB
+(``signoff extract signoff/column.toml column``).
+
+Matching in the sense amplifier
+-------------------------------
+
+The input pair, the NMOS latch and the PMOS latch are each a vertical stack in ABBA order,
+all devices turned the same way, with the gates horizontal. MINL, MINR, MNL and MNR are
+drawn as two PCells of one 2 um finger each (4u, ng=2 in all) and MPL and MPR as two
+PCells of one 0.75 um finger (1.5u, ng=2). The left member of each pair takes its gate
+contacts at the left and the right member at the right, and the drain and source tracks
+sit over the stack in mirrored places. The drain track of each side (BL_DRAIN, BLB_DRAIN)
+is placed on the other side, so each output track runs beside the drain of its own side.
+The SAE drop runs on Metal4 at the left, and an idle Metal4 copy of it, tied to SAE at its
+top only, runs at the right, so both halves couple to SAE alike. The NMOS latch and the input pair follow each other
+in one column of fingers, with a 2/0.25 dummy finger at each of its two outer ends and
+every terminal of the dummies on VSS. The dummies are in ``xschem/sense_amp.sch`` as MDUM1
+and MDUM2, and the LVS drops them on both sides as shorted devices.
+
+Wells and ties
+--------------
+
+The array and the header slices sit in VDDA n-well, which ends 6.36 um below row 0. The
+periphery PMOS sit in one VDD n-well that starts 5.34 um further down, beyond the 1.8 um
+that NW.b1 asks between wells of different nets. Substrate ties sit in every cell and in
+four rails across the periphery, so no N+ area is more than about 9 um from a tie (LU.b
+asks 20 um). The kit's deck checks LU.b and passes.
+
+Results
+-------
+
+Figures from ``signoff run signoff/column.toml``, which ended in SIGNOFF PASS. The
+bitline split is simulated on the extracted layout (capacitance only) with
+``benches/column_read.sp``: row 15 holds 0 against 15 rows of 1, the controls come through
+one-sixteenth shares of the drivers in ctrl and wl_driver, the outputs carry the input
+stage of dout, and SAE rises 350 ps after the wordline crosses 50 % at tt (343.2 ps at tt,
+371.8 ps at ss, 326.9 ps at ff from the same fixed edges).
+
+=================  ==============  =======  =======  =======  =======  =======
+Check or row       Limit           tt       ss       ff       sf       fs
+=================  ==============  =======  =======  =======  =======  =======
+DRC, kit deck      0 errors        0
+LVS                match           matched
+bitline_split      >= 100 mV       565.6    342.8    757.6    376.9    477.2
+=================  ==============  =======  =======  =======  =======  =======
+
+The split grew from 497.9 mV (tt) and 304.1 mV (ss) when the input pair went from 8 to
+4 um, since the bitline carries less of the SA's gate.
+
+Antenna and density rules were not run. The layout fault
+``tests/faults/bl_via_missing.patch`` drops the input pair's vias from BL and is caught
+by the LVS.
+
+The column's estimated wire capacitors (8 fF on each bitline and 2 fF on each VVDD) were
+removed from ``spice/column.spice`` in favour of the extraction, since the LVS refuses
+ideal elements.
+
+Design failures
+---------------
+
+**The header rows' well ties touched the PMOS implant.** The first header rows placed the
+VDDA tie 0.2 um above each header, inside the device's pSD, which left pSD slivers of
+0.025 um (pSD.e, pSD.f). The headers moved 0.2 um down, to 0.4 um from the tie.
+
+**A notch between the gate fingers.** The first gate contact of the turned two-finger
+devices joined the fingers with a 0.13 um poly bar, leaving 0.04 um notches beside the
+contact pad (Gat.b). The bar is now as wide as the pad.
+
+**The VDD well was too close to the last substrate tie.** The tie rail under the WEP
+inverter's NMOS sat 0.19 um from the VDD well, against 0.24 um (NW.f). The well and
+everything below it were moved 50 nm down.
+
+**The read testbench opened the wrong row.** The first ``column_read.sp`` connected its
+wordline to the last port of the column, which is WL0, since the port order runs WL15
+to WL0. It read a cell holding 1 and reported -589 mV. The wordline is now on the first
+port.
+
+**Via pads on narrow source and drain pads.** A 0.29 um Metal1 pad on a 0.16 um device
+pad came to 0.086 um2, under M1.d. The pads of vias to a track are now 0.29 x 0.32 um,
+long along the pad.

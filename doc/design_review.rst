@@ -106,3 +106,134 @@ signoff/pending with their reason.
        case held: the read of word 0 has 190 ps less margin than the read of word 15 at tt
        (388.9 against 575.9 ps), and it is the smallest of all eight at ff, 336.3 ps. The
        row is met.
+
+Review of the first landed macro
+--------------------------------
+
+The landed macro was read device by device and its access bench rerun with inner nodes
+saved. The cases below were taken into the second stage. Their results come from ``signoff
+sim signoff/linebuf.toml BENCH --corner C`` on the extracted column with the schematic
+periphery, unless the row says otherwise, on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - ACT enabled both predecoders 180 to 280 ps before the captured address settled at ss,
+       so the segment of the previous access got a full select (HDR_B0 at -0.04 V).
+     - serious
+     - ACT is gated by the end of the capture pulse, so the address settles first.
+     - ``access``: project row ``idle_headers``, every other segment's HDR_B above 99.88 % of
+       VDD at all five corners (-3.8 % at ss before the fix). ``decode`` drives ctrl from CLK:
+       the address settles 35.6 (ff) to 59.3 ps (sf) before ACT (schematic).
+   * - The 0.15/0.40 pass gate leaked 4.78 nA a cell from its bitline at ff, 85 C, awake or in
+       retention.
+     - serious
+     - Pass gate 0.15/0.13, pull-down 0.60/0.13, sized with the bitline leakage counted.
+     - ``leak`` at ff (schematic column): VDD in retention 1.27 uA against 2.34 uA, total
+       1.447 uA by supply in the project row ``macro_retention_current``; retention_ratio
+       35.1 %. The trade is in the bitcell notes.
+   * - Q reached 90 % only 39 to 62 ps before SAE fell at ss, and the SA was benched through
+       5 kOhm from ideal sources.
+     - serious
+     - Longer SAE width chain and stronger SAE driver; ``sense_amp.sp`` reads a real cell on
+       floating bitlines.
+     - ``access``: project row ``sense_hold``, smallest 420.3 ps (ss) at the five corners
+       (56.1 ps before).
+   * - WEP ended 30 to 70 ps before the wordline, and ``write.sp`` used one fixed window.
+     - moderate
+     - WEP outlasts the wordline; ``write.sp`` and ``write_margin.sp`` take their windows
+       from ctrl.
+     - ``write_margin`` under mismatch: project row ``write_left``, mean minus 3 sigma of 10
+       samples 39.9 % (sf) to 52.2 % (fs) while designing; the row runs 50 samples at every
+       corner in ``signoff run``. ``write_trip`` prints the static trip.
+   * - No write of the pattern, access or power bench flipped a cell.
+     - moderate
+     - The array starts in the inverse checkerboard, and the access writes store the inverse
+       of the word held.
+     - ``pattern`` at tt: 512 bits, no error.
+   * - VRET was an ideal two-way source.
+     - moderate
+     - VRET is fed through 100 ohm in every macro bench.
+     - ``leak`` at ff (schematic column): VRET sinks 690 uA at the peak and 739 fC when all four
+       segments go to sleep; rails within 0.53 mV of VRET.
+   * - The measurement tests let most one-line slips through, and ``read_errors`` could not
+       print a non-zero count.
+     - moderate
+     - Picked worsts in both orders, segment mapping off words 0 and 15, split at the SAE rise,
+       HDR_B in the retention hold, NaN inputs, wrong bits counted; powerup reads all 16 SA
+       outputs.
+     - ``make test``: 132 passed, 1 listed miss (a diagonal exactly 20 um from a tie in the
+       rule check).
+   * - The start state named cells as in the schematic, which the extracted column lacks.
+     - serious
+     - ``scripts/netlist_top.py`` writes the extracted names and a check that stops every macro
+       bench whose cells do not hold their state at the first clock edge.
+     - ``second_edge`` at tt: start split 100.3 % of the rail; a missing node fails the run.
+   * - A clean clone had no GDS, so a layout fault could not be drawn.
+     - serious
+     - ``make layout`` under ``all``; the fault in ``signoff/column.toml`` with its build.
+     - ``signoff run signoff/column.toml``: SIGNOFF PASS, DRC zero, LVS matched, the missing
+       bitline via caught by LVS.
+   * - The extracted column is heavier than the estimates (28.7 fF a bitline, up to 530 fF of
+       wire on the rail of segment 3), so the wake margin fell to -262 ps and the writes failed
+       at ss.
+     - serious
+     - A longer wake delay, a stronger WEP driver and a longer write window in ctrl.
+     - ``access``: wake margin 160.8 (ff) to 291.2 ps (sf), read access 3.088 ns at ss;
+       ``second_edge``: no error at five corners.
+   * - The model's spread terms and SAE timing (findings 23 and 24), and the synthesised
+       keepalive (finding 26).
+     - serious
+     - Part of the third stage.
+     - pending: the model and the synthesised keepalive are not built yet.
+
+Findings of the first whole sign-off run
+----------------------------------------
+
+The first ``signoff run signoff/linebuf.toml`` on a clean clone with the extracted column
+ended in SIGNOFF FAIL. The cases below were mended, and their results come from ``signoff
+sim signoff/linebuf.toml BENCH --corner C`` on the extracted column on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run that shows it fixed
+   * - Power 0.332 mW at tt against 0.3 mW. The 16 sense amplifiers took about 103 fJ a read
+       each, and ctrl 118 uW.
+     - serious
+     - Sense amplifier without drain resets and with 4/0.25 pairs, outputs laid beside their
+       own drains; narrow long-gate delay stages, shorter tapers and a smaller write load in
+       ctrl; a smaller dout output pair.
+     - ``power`` at tt: 0.271 mW (keepalive's own power not yet counted, on the pending list);
+       ``access`` at five corners: every row met, 2.999 ns at ss.
+   * - The extracted SA offset was 12.0 mV sigma against 7.1 mV on the schematic.
+     - moderate
+     - The drain resets, whose mismatch the tail injected into the drains, were removed.
+     - ``sa_offset`` at tt, 30 samples: 9.4 mV; 7.4 to 8.5 mV at the three crossings.
+   * - ``write_margin`` stopped before WEP fell at ss, so one sample gave no value.
+     - moderate
+     - The bench runs to 5 ns and reads the cells after every window has closed.
+     - ``write_margin`` at ss, 50 samples: every sample valued, 44.4 %.
+   * - ``powerup`` at ss had not finished after 20 minutes.
+     - moderate
+     - 1 Tohm from every node to ground, so the unpowered nodes stay defined.
+     - ``powerup`` at ss and tt: 48 s, the tt figures unchanged.
+   * - ``sa_offset`` swept only +-30 mV, so 14 of 250 samples gave no value.
+     - moderate
+     - The ramp spans +-60 mV in 2.5 mV steps.
+     - ``sa_offset`` at tt, 30 samples: every sample valued.
+   * - The crossings had been run for the cell and the column only.
+     - moderate
+     - Every block's shortest bench at the three crossings, and the replica MIM against the
+       opposite MOS corner.
+     - Table in the design notes: every row met; the wake margin at ss, 1.32 V, -40 C is
+       70.8 ps, the smallest of all runs.

@@ -18,12 +18,13 @@ NAMES = (["clk", "sleep", "we", "a3", "a2", "a1", "a0", "mark", "sae"]
 
 
 def settle_time(waves, name, target, vdd, start, stop):
-    """Time after which the signal stays within 10 % of the target rail up to stop."""
+    """Time after which the signal stays within 10 % of the target rail up to stop; stop itself
+    for a signal that is not there by then, since it never became valid in the cycle."""
     inside = (waves.time >= start) & (waves.time <= stop)
     times, values = waves.time[inside], waves[name][inside]
     band = np.abs(values - target) <= 0.1 * vdd
     if not band[-1]:
-        raise WaveError(f"{name} is not within 10 % of {target:.3g} V at {stop:.4g} s")
+        return stop
     outside = np.nonzero(~band)[0]
     if not len(outside):
         return start
@@ -58,8 +59,10 @@ def measure(waves, vdd, vret):
 
         awake = waves.first_crossing(f"vvdd{segment}", 0.9 * vdd, True, edge, stop)
         wordline = waves.first_crossing(f"wl{address}", half, True, edge, stop)
+        inside = (waves.time >= edge) & (waves.time <= stop)
+        idle = min(waves[f"hdr_b{other}"][inside].min() for other in range(SEGMENTS) if other != segment)
         result = {"edge": edge, "write": write, "sleeping": sleeping, "address": address,
-                  "margin": wordline - awake}
+                  "margin": wordline - awake, "idle_header": idle / vdd}
 
         if not write:
             expected = [waves.at(f"w{bit}", edge) > half for bit in range(BITS)]
@@ -70,6 +73,8 @@ def measure(waves, vdd, vret):
             sense = waves.first_crossing("sae", half, True, edge, stop)
             result["split"] = min(abs(waves.at(f"bl{bit}", sense) - waves.at(f"blb{bit}", sense))
                                   for bit in range(BITS))
+            release = waves.first_crossing("sae", half, False, sense, stop)
+            result["sense_hold"] = release - (edge + result["access"])
         results.append(result)
     return results
 
@@ -98,13 +103,16 @@ def main(argv=None):
         line = f"{kind} word {result['address']} with SLEEP {'high' if result['sleeping'] else 'low'}:"
         line += f" wake margin {1e12 * result['margin']:.0f} ps"
         if not result["write"]:
-            line += f", access {1e9 * result['access']:.3f} ns, split at SAE {1000 * result['split']:.0f} mV"
+            line += (f", access {1e9 * result['access']:.3f} ns, split at SAE {1000 * result['split']:.0f} mV,"
+                     f" Q settled {1e12 * result['sense_hold']:.0f} ps before SAE falls")
         print(line)
         print(f"wake_margin_{kind}{result['address']}_{mode}_ps = {1e12 * result['margin']:.1f}")
     print(f"t_access_ns = {1e9 * max(result['access'] for result in reads):.4f}")
     print(f"wake_margin_ps = {1e12 * min(result['margin'] for result in results):.1f}")
     print(f"dv_sae_mv = {1000 * min(result['split'] for result in reads):.1f}")
     print(f"read_errors = {sum(result['errors'] for result in reads)}")
+    print(f"sae_hold_ps = {1e12 * min(result['sense_hold'] for result in reads):.1f}")
+    print(f"idle_header_pct = {100 * min(result['idle_header'] for result in results):.2f}")
     print(f"toggles_min = {min(result['toggled'] for result in reads)}")
     return 0
 

@@ -26,10 +26,6 @@ def column():
               "xprecharge BL BLB PCH_B VDD precharge",
               "xsense BL BLB SAE SO SOB VDD VSS sense_amp",
               "xwrite BL BLB DW DWB WEP VDD VSS write_driver"]
-
-    lines += ["", "* estimated wiring, dropped once the column is extracted",
-              "cwire_bl BL VSS 8f", "cwire_blb BLB VSS 8f"]
-    lines += [f"cwire_vvdd{segment} VVDD{segment} VSS 2f" for segment in range(SEGMENTS)]
     return "\n".join(lines + [".ends", ""])
 
 
@@ -70,15 +66,54 @@ def linebuf():
     return "\n".join(lines + [".ends", ""])
 
 
-def checkerboard():
-    """Set state of the array for the testbenches: even words 0x5555, odd words 0xaaaa, rails in retention."""
-    lines = [HEADER.replace("* ", "* checkerboard start state; ", 1)]
+def start_word(row):
+    """Start word of a row: the inverse of the checkerboard that the benches write first."""
+    return 0xAAAA if row % 2 == 0 else 0x5555
+
+
+def start_state():
+    """.ic lines for the supplies, the segment rails and every cell, the cells named as in the
+    extracted column (xcell0_q, not xcell0.q)."""
+    lines = [HEADER.replace("* ", "* array start state; ", 1)]
+
+    # supplies, rails and headers at their retention levels from the first step, because the
+    # extracted well and wire capacitors would otherwise kick every rail up as VDDA appears
+    lines.append(".ic v(VDD)={vdd} v(VDDA)={vdd} v(VRET)={vret}")
+    lines += [f".ic v(xdut.VVDD{segment})={{vret}} v(xdut.HDR_B{segment})={{vdd}}" for segment in range(SEGMENTS)]
     for row in range(WORDS):
-        word = 0x5555 if row % 2 == 0 else 0xAAAA
         for bit in range(BITS):
-            high = word >> bit & 1
+            high = start_word(row) >> bit & 1
             cell = f"xdut.xcolumn{bit}.xcell{row}"
-            lines.append(f".ic v({cell}.q)={'{vret}' if high else 0} v({cell}.qb)={0 if high else '{vret}'}")
+            lines.append(f".ic v({cell}_q)={'{vret}' if high else 0} v({cell}_qb)={0 if high else '{vret}'}")
+    return "\n".join(lines + [""])
+
+
+def start_check():
+    """A closing control block that stops the run unless every cell still holds its start state
+    at the first clock edge, split by 80 % of its segment rail. A cell node that is missing from
+    the netlist fails it too, because its measure then keeps the failing value set ahead of it."""
+    lines = [HEADER.replace("* ", "* array start-state check; ", 1)]
+    lines.append(".save v(CLK) " + " ".join(f"v(xdut.VVDD{segment})" for segment in range(SEGMENTS)))
+    for row in range(WORDS):
+        cells = [f"xdut.xcolumn{bit}.xcell{row}" for bit in range(BITS)]
+        lines.append(".save " + " ".join(f"v({cell}_q) v({cell}_qb)" for cell in cells))
+    lines += ["", ".control", "let start = 0", "while v(CLK)[start] < 0.5 and start < length(v(CLK)) - 1",
+              "  let start = start + 1", "end",
+              "if v(CLK)[start] < 0.5", '  echo "the clock never rises, so the start state is not checked"',
+              "  quit 1", "end", "let start_split = 1e3"]
+    for row in range(WORDS):
+        lines.append(f"let rail = v(xdut.VVDD{row // ROWS_PER_SEGMENT})[start]")
+        for bit in range(BITS):
+            cell = f"xdut.xcolumn{bit}.xcell{row}"
+            high, low = ("q", "qb") if start_word(row) >> bit & 1 else ("qb", "q")
+            lines += ["let split = -1", f"let split = (v({cell}_{high})[start] - v({cell}_{low})[start]) / rail",
+                      "if split < start_split", "  let start_split = split", "end"]
+    lines += ["let start_split_pct = 100 * start_split",
+              'echo "start_split_pct = $&start_split_pct"',
+              "if start_split < 0.8",
+              '  echo "a cell does not hold its start state at the first clock edge"',
+              "  quit 1",
+              "end", ".endc"]
     return "\n".join(lines + [""])
 
 
@@ -86,4 +121,5 @@ if __name__ == "__main__":
     folder = Path(__file__).resolve().parent.parent / "spice"
     (folder / "column.spice").write_text(column())
     (folder / "linebuf.spice").write_text(linebuf())
-    (folder.parent / "benches" / "checkerboard.ic").write_text(checkerboard())
+    (folder.parent / "benches" / "start_state.ic").write_text(start_state())
+    (folder.parent / "benches" / "start_check.spice").write_text(start_check())

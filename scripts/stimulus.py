@@ -8,6 +8,8 @@ access (or over an averaging window), and w15 to w0, the word that a marked read
 
 from pathlib import Path
 
+from netlist_top import start_word
+
 EDGE = 50e-12
 PINS = ["CLK", "CE", "WE", "A3", "A2", "A1", "A0"] + [f"D{bit}" for bit in reversed(range(16))] + ["SLEEP"]
 REFERENCES = ["mark"] + [f"w{bit}" for bit in reversed(range(16))]
@@ -92,6 +94,7 @@ def pattern():
 
 def access():
     sequence = Sequence(10e-9)
+    memory = [start_word(address) for address in range(16)]
 
     # the segment of the last access must be back in retention before the next measured one,
     # and the clock stops meanwhile, which only keepalive would notice
@@ -104,11 +107,16 @@ def access():
     sequence.cycle()
     sequence.cycle()
     for sleeping in (1, 0):
-        sequence.cycle(1, 0, 14)
+        # a priming read in segment 3 leaves Q at the inverse of word 15
+        primer = next(address for address in (14, 13) if memory[address] == ~memory[15] & 0xFFFF)
+        sequence.cycle(1, 0, primer)
         settle(sleeping)
         for write, address in ((0, 15), (0, 0), (1, 15), (1, 0)):
-            value = word(address, 0x5555)
-            sequence.cycle(1, write, address, value if write else 0, 1, 0 if write else value)
+            if write:
+                memory[address] = ~memory[address] & 0xFFFF
+                sequence.cycle(1, 1, address, memory[address], 1)
+            else:
+                sequence.cycle(1, 0, address, 0, 1, memory[address])
             settle(sleeping)
     sequence.cycle()
     return sequence
@@ -166,16 +174,18 @@ def second_edge():
         sequence.time = start + sequence.period / 2
         sequence.set("CLK", 0)
 
+    # the first edge of each pair writes word 2 and reads word 9; the second would write word 6
+    # and read word 12, and every cell that it would change starts at the other value
     sequence.cycle()
     sequence.cycle()
     sequence.set("SLEEP", 0)
     sequence.cycle(1, 0, 6)
-    runt(1, 2, 6, 0xFFFF, 0x0000)
+    runt(1, 2, 6, ~start_word(2) & 0xFFFF, ~start_word(6) & 0xFFFF)
     runt(0, 9, 12, 0, 0)
-    sequence.cycle(0, 0, 0, 0, 1, 0xAAAA)
-    sequence.cycle(1, 0, 2, 0, 1, 0xFFFF)
-    sequence.cycle(1, 0, 6, 0, 1, 0x5555)
-    sequence.cycle(1, 0, 12, 0, 1, 0x5555)
+    sequence.cycle(0, 0, 0, 0, 1, start_word(9))
+    sequence.cycle(1, 0, 6, 0, 1, start_word(6))
+    sequence.cycle(1, 0, 2, 0, 1, ~start_word(2) & 0xFFFF)
+    sequence.cycle(1, 0, 12, 0, 1, start_word(12))
     sequence.cycle()
     sequence.cycle()
     return sequence

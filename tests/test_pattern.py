@@ -101,6 +101,43 @@ def test_retention_hold_from_last_entry(tmp_path, capsys):
     assert values["retention_hold_ns"] == pytest.approx(6.5 - 5.0 - 0.025, abs=0.06)
 
 
+def test_header_on_breaks_retention_hold(tmp_path, capsys):
+    # the rails sit at VRET from 1 ns, but HDR_B of segment 1 is low until 5 ns, so the hold
+    # counts from there to the SLEEP fall at 6.5 ns
+    rails = {segment: [(0.1e-9, VRET)] for segment in range(4)}
+    run = build([0x5555, 0xAAAA], sleep=[(0.5e-9, VDD), (6.5e-9, 0.0)], rails=rails)
+    run.steps("hdr_b1", 0.0, [(5e-9, VDD)])
+    code, values = figures(capsys, measure(tmp_path, run))
+    assert code == 0
+    assert values["retention_hold_ns"] == pytest.approx(6.5 - 5.0 - 0.025, abs=0.06)
+
+
+@pytest.mark.parametrize("stale", [0, 1])
+def test_fewest_toggles_over_reads(tmp_path, capsys, stale):
+    # three bits of one read already hold their new value at its edge
+    words = [0x5555, 0xAAAA, 0x5555]
+    run = build(words)
+    edge = FIRST_EDGE + stale * PERIOD
+    for bit in (2, 7, 11):
+        levels = [VDD * (word >> bit & 1) for word in words]
+        if stale == 0:
+            run.steps(f"q{bit}", levels[0], [(FIRST_EDGE + PERIOD + 1.5e-9, levels[1]),
+                                             (FIRST_EDGE + 2 * PERIOD + 1.5e-9, levels[2])])
+        else:
+            run.steps(f"q{bit}", levels[1], [(FIRST_EDGE + 1.5e-9, levels[0]), (edge - 1e-9, levels[1]),
+                                             (FIRST_EDGE + 2 * PERIOD + 1.5e-9, levels[2])])
+    code, values = figures(capsys, measure(tmp_path, run))
+    assert values["bit_errors"] == 0
+    assert values["toggles_min"] == 13
+
+
+def test_not_a_number_fails(tmp_path, capsys):
+    run = build([0x5555])
+    run.signals["q3"][100] = float("nan")
+    code, _ = figures(capsys, measure(tmp_path, run))
+    assert code == 1
+
+
 @pytest.mark.parametrize("order", [(2e-9, 3.5e-9), (3.5e-9, 2e-9)])
 def test_shortest_sleep_pulse_counts(tmp_path, capsys, order):
     # two SLEEP pulses ahead of marked reads, in both orders, each starting 0.5 ns into a cycle

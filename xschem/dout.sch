@@ -35,26 +35,26 @@ C {lab_pin.sym} 320 -420 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 -450 0 1 {name=l16 lab=VSS}
 
 T {set inversion} 580 -650 0 0 0.3 0.3 {}
-T {skewed to pull the 2u gate of MQP down fast} 580 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -550 0 0 {name=MSETBP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {skewed to pull the 1.2u gate of MQP down fast} 580 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -550 0 0 {name=MSETBP l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -580 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 580 -550 0 0 {name=l18 lab=SET}
 C {lab_pin.sym} 620 -520 0 1 {name=l19 lab=SET_B}
 C {lab_pin.sym} 620 -550 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=MSETBN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=MSETBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -480 0 1 {name=l21 lab=SET_B}
 C {lab_pin.sym} 580 -450 0 0 {name=l22 lab=SET}
 C {lab_pin.sym} 620 -420 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 -450 0 1 {name=l24 lab=VSS}
 
 T {output stage} -20 -280 0 0 0.3 0.3 {}
-T {drives the 10 fF of Q straight from SET_B and RESET. Both are off while SAE is low} -20 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MQP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the 10 fF of Q straight from SET_B and RESET. Both are off while SAE is low. 1.2/0.6 settle Q well inside the SAE window, and a wider pair only adds its own drain and gate charge} -20 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MQP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l26 lab=SET_B}
 C {lab_pin.sym} 20 -170 0 1 {name=l27 lab=Q}
 C {lab_pin.sym} 20 -200 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MQN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MQN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l29 lab=Q}
 C {lab_pin.sym} -20 -120 0 0 {name=l30 lab=RESET}
 C {lab_pin.sym} 20 -90 0 1 {name=l31 lab=VSS}

@@ -13,7 +13,7 @@ C {iopin.sym} -400 -50 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -400 0 0 1 {name=p7 lab=VSS}
 
 T {output reset} -20 -650 0 0 0.3 0.3 {}
-T {0.35u on each output, 0.15u on each input-pair drain and a 0.2u output equalizer share the 1.2u PMOS budget of SAE} -20 -450 0 0 0.2 0.2 {}
+T {0.35u on each output and a 0.2u equalizer. The input-pair drains get no reset, since its mismatch during the SAE edge set most of the extracted offset} -20 -450 0 0 0.2 0.2 {}
 T {without the equalizer the offset read 7 mV off at ss after 1.5 ns of reset, from the last decision} -20 -425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -550 0 0 {name=MRSOB l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -580 0 1 {name=l1 lab=VDD}
@@ -25,16 +25,6 @@ C {lab_pin.sym} 320 -580 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 280 -550 0 0 {name=l6 lab=SAE}
 C {lab_pin.sym} 320 -520 0 1 {name=l7 lab=SO}
 C {lab_pin.sym} 320 -550 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -550 0 0 {name=MRDL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -580 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 580 -550 0 0 {name=l10 lab=SAE}
-C {lab_pin.sym} 620 -520 0 1 {name=l11 lab=BL_DRAIN}
-C {lab_pin.sym} 620 -550 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -550 0 0 {name=MRDR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -580 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 880 -550 0 0 {name=l14 lab=SAE}
-C {lab_pin.sym} 920 -520 0 1 {name=l15 lab=BLB_DRAIN}
-C {lab_pin.sym} 920 -550 0 1 {name=l16 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -550 0 0 {name=MEQO l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -580 0 1 {name=l45 lab=SO}
 C {lab_pin.sym} 1180 -550 0 0 {name=l46 lab=SAE}
@@ -55,26 +45,26 @@ C {lab_pin.sym} 320 -270 0 1 {name=l23 lab=SO}
 C {lab_pin.sym} 320 -300 0 1 {name=l24 lab=VDD}
 
 T {NMOS latch} -20 -130 0 0 0.3 0.3 {}
-T {8/0.25: its offset reaches the input at about 1.2, more than the input pair's, so it gets the same area} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MNL l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4/0.25: its gate and drain are most of the load that every read swings on SO and SOB} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MNL l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 1 {name=l25 lab=SOB}
 C {lab_pin.sym} -20 -50 0 0 {name=l26 lab=SO}
 C {lab_pin.sym} 20 -20 0 1 {name=l27 lab=BL_DRAIN}
 C {lab_pin.sym} 20 -50 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -50 0 0 {name=MNR l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -50 0 0 {name=MNR l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -80 0 1 {name=l29 lab=SO}
 C {lab_pin.sym} 280 -50 0 0 {name=l30 lab=SOB}
 C {lab_pin.sym} 320 -20 0 1 {name=l31 lab=BLB_DRAIN}
 C {lab_pin.sym} 320 -50 0 1 {name=l32 lab=VSS}
 
 T {input pair, BL on the SOB side} -20 120 0 0 0.3 0.3 {}
-T {8/0.25 for 4 mV of pair offset. A larger gate gives the charge kicked back at SAE more of the 12 fF bitline} -20 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MINL l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4/0.25 for 5.5 mV of pair offset. Its channel charge at SAE comes from the bitlines, so a smaller gate kicks them less} -20 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MINL l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l33 lab=BL_DRAIN}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=BL}
 C {lab_pin.sym} 20 230 0 1 {name=l35 lab=TAIL}
 C {lab_pin.sym} 20 200 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MINR l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MINR l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l37 lab=BLB_DRAIN}
 C {lab_pin.sym} 280 200 0 0 {name=l38 lab=BLB}
 C {lab_pin.sym} 320 230 0 1 {name=l39 lab=TAIL}
@@ -87,3 +77,16 @@ C {lab_pin.sym} 620 170 0 1 {name=l41 lab=TAIL}
 C {lab_pin.sym} 580 200 0 0 {name=l42 lab=SAE}
 C {lab_pin.sym} 620 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l44 lab=VSS}
+
+T {end dummies of the NMOS stacks, every terminal on VSS} 880 -130 0 0 0.3 0.3 {}
+T {one 2/0.25 finger above the pull-down latch and one below the input pair} 880 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -50 0 0 {name=MDUM1 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -80 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 880 -50 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 920 -20 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 920 -50 0 1 {name=l53 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -50 0 0 {name=MDUM2 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -80 0 1 {name=l54 lab=VSS}
+C {lab_pin.sym} 1080 -50 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 1120 -20 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 1120 -50 0 1 {name=l57 lab=VSS}

@@ -40,60 +40,81 @@ for eight cycles after its last access. Only sg13_lv devices are used, over 1.08
 
 ## Results
 
-Figures from `signoff run signoff/linebuf.toml -j 7` on 2026-12-24 (powerup_wordlines from
-CI's run of the same day, since that row's unit was declared between the two), every one simulated on the
-schematic netlists (no layout is drawn or extracted yet, and the read-failure model is not
-written). Corners as the lock gives them: tt 1.20 V 27 C; ss 1.08 V -40 C; ff 1.32 V 85 C;
-sf 1.08 V -40 C; fs 1.08 V 85 C. SNM rows are mean minus 3 sigma of 100 mismatch samples,
-sa_offset the sigma of 50.
+<!-- results: typed by scripts/results_table.py -->
+Figures from `.ci/run (make test, signoff run signoff/column.toml, signoff run signoff/linebuf.toml)` at commit 1909679 on 2026-12-24 23:50 to 2026-12-25 00:31 UTC, as committed in
+results/. The Netlist column gives signoff's word for each row's netlist, and adds
+"column extracted" where the row's testbench holds the drawn column, which signoff then
+simulates from its extraction while the other blocks stay schematic.
 
-| Row | Limit | tt | ss | ff | sf | fs | Run | Source |
-|---|---|---|---|---|---|---|---|---|
-| function_tt | >= 512 bits | 512 | | | | | pattern | schematic |
-| function_corners | >= 512 bits | 512 | 512 | 512 | 512 | 512 | pattern | schematic |
-| pattern_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | pattern | schematic |
-| read_access | <= 4.0 ns | 1.783 | 2.684 | 1.362 | 2.129 | 2.313 | access | schematic; the lock asks for the extracted column (pending) |
-| wake_before_wordline | >= 0 ps | 372.3 | 439.0 | 336.3 | 422.9 | 494.0 | access | schematic |
-| read_snm | >= 100 mV | 210.5 | 213.3 | 202.9 | 224.2 | 192.5 | snm_read | schematic |
-| hold_snm | >= 80 mV | 224.4 | 226.6 | 222.8 | 259.8 | 189.3 | snm_hold | schematic |
-| retention_ratio | <= 45 % | | | 28.19 | | | leak | schematic |
-| power | <= 0.3 mW | 0.2236 | | | | | power | schematic; keepalive's own power not in it yet (pending) |
-| model_agreement | <= 15 % | not measured | | | | | none yet | model not written (pending) |
-| sa_offset (stretch) | <= 10 mV | 6.99 | 6.96 | 8.13 | 6.82 | 7.00 | sa_offset | column schematic; the lock asks for the extracted column |
-| read_fail_probability (stretch) | <= 1e-6 | not measured | | | | | none yet | model not written (pending) |
-| keepalive_bench | <= 0 | not measured | | | | | none yet | pending |
-| keepalive_reset | <= 0 | not measured | | | | | none yet | pending |
-| keepalive_route | <= 0 | not measured | | | | | none yet | pending |
-| keepalive_setup | >= 0 ns | not measured | | | | | none yet | pending |
-| keepalive_hold | >= 0 ns | not measured | | | | | none yet | pending |
+The specification's rows (signoff/linebuf.toml):
 
-The project's own rows from the design review, same run, schematic:
-
-| Row | Limit | tt | ss | ff | sf | fs | Run |
+| Row | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| retention_hold | >= 20 ns | 46.72 | 44.58 | 47.53 | 47.01 | 46.21 | pattern |
-| read_toggles | >= 16 bits | 16 | 16 | 16 | 16 | 16 | pattern |
-| access_read_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | access |
-| sense_split | >= 100 mV | 375.9 | 358.4 | 372.9 | 300.9 | 374.4 | access |
-| cell_retention_split | <= 45 % | | | 37.62 | | | cell_leak |
-| retention_rails | <= 50 mV | 0.006 | 0.0002 | 0.242 | 0.0003 | 0.202 | leak |
-| read_snm_waking | >= 100 mV | 136.3 | 129.1 | 137.6 | 147.0 | 124.6 | snm_read |
-| powerup_wordlines | <= 100 mV | 0.0002 | 0.0004 | 0.0067 | -0.016 | 0.0004 | powerup |
-| powerup_precharge | <= 100 mV | 0.0001 | 0.00002 | 0.004 | 0.0001 | 0.0003 | powerup |
-| powerup_headers | >= 80 % | 99.998 | 100.0 | 99.993 | 100.0 | 99.997 | powerup |
-| powerup_sense | >= 80 % | 100 | 100 | 100 | 100 | 100 | powerup |
-| second_edge_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | second_edge |
-| second_edge_bits | >= 64 bits | 64 | 64 | 64 | 64 | 64 | second_edge |
+| function_tt | >= 512 bits | 512 |  |  |  |  | schematic (column extracted) |
+| function_corners | >= 512 bits | 512 | 512 | 512 | 512 | 512 | schematic (column extracted) |
+| pattern_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic (column extracted) |
+| read_access | <= 4 ns | 2.064 | 2.999 | 1.615 | 2.42 | 2.672 | schematic (column extracted) |
+| wake_before_wordline | >= 0 ps | 203.3 | 243.6 | 182.3 | 336.9 | 274.7 | schematic (column extracted) |
+| read_snm | >= 100 mV | 210.1 | 230.3 | 180.5 | 238.4 | 175.5 | schematic |
+| hold_snm | >= 80 mV | 216.1 | 218.4 | 216.2 | 264.1 | 181.3 | schematic |
+| retention_ratio | <= 45 % |  |  | 35.23 |  |  | schematic (column extracted) |
+| power | <= 0.3 mW | 0.2713 |  |  |  |  | schematic (column extracted) |
+| model_agreement | <= 15 % | not measured |  |  |  |  |  |
+| sa_offset (stretch) | <= 10 mV | 9.366 | 8.234 | 10.38 | 8.366 | 9.716 | schematic (column extracted) |
+| read_fail_probability (stretch) | <= 1e-06 | not measured |  |  |  |  |  |
+| keepalive_bench | <= 0 | not measured |  |  |  |  |  |
+| keepalive_reset | <= 0 | not measured |  |  |  |  |  |
+| keepalive_route | <= 0 | not measured |  |  |  |  |  |
+| keepalive_setup | >= 0 ns | not measured |  |  |  |  |  |
+| keepalive_hold | >= 0 ns | not measured |  |  |  |  |  |
 
-The wake margin is the smallest of eight accesses from retention: word 15 after word 14 and
-word 0 after word 15, each as a read and a write, with SLEEP high and low. Word 0 after word
-15 is the smaller of the two reads at every corner (388.9 against 575.9 ps at tt, 336.3
-against 474.3 ps at ff), since both segment bits must fall before S[0] rises.
+The project's own rows (signoff/linebuf.toml):
 
-The pattern bench took 15.5 minutes of wall time at tt in that run, on one core while six
-other benches shared the machine's eight. CI (`.ci/run` on a clean clone of
-main at commit df37065, eight cores, signoff's own parallelism) took 21 min 40 s and ended in
-SIGNOFF OPEN, with the same figures as the table.
+| Row | Limit | tt | ss | ff | sf | fs | Netlist |
+|---|---|---|---|---|---|---|---|
+| retention_hold | >= 20 ns | 39.85 | 34.94 | 42.25 | 41.71 | 39.99 | schematic (column extracted) |
+| read_toggles | >= 16 bits | 16 | 16 | 16 | 16 | 16 | schematic (column extracted) |
+| access_read_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic (column extracted) |
+| sense_split | >= 100 mV | 216.3 | 177 | 227.8 | 158.9 | 213.4 | schematic (column extracted) |
+| cell_retention_split | <= 45 % |  |  | 41.62 |  |  | schematic |
+| retention_rails | <= 50 mV | 0.03124 | 1.761 | 0.5281 | 0.005854 | 0.4155 | schematic (column extracted) |
+| read_snm_waking | >= 100 mV | 142.1 | 149.9 | 121.2 | 166.3 | 113.9 | schematic |
+| powerup_wordlines | <= 100 mV | 0.0001572 | 0.002172 | 0.006805 | 0.0003108 | 0.0009192 | schematic (column extracted) |
+| powerup_precharge | <= 100 mV | 0.0001368 | 1.372e-05 | 0.004645 | 8.431e-05 | 0.0002815 | schematic (column extracted) |
+| powerup_headers | >= 80 % | 100 | 100 | 99.99 | 100 | 100 | schematic (column extracted) |
+| powerup_sense | >= 80 % | 100 | 100 | 100 | 100 | 99.99 | schematic (column extracted) |
+| second_edge_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic (column extracted) |
+| second_edge_bits | >= 64 bits | 64 | 64 | 64 | 64 | 64 | schematic (column extracted) |
+| idle_headers | >= 90 % | 99.88 | 99.9 | 99.88 | 99.92 | 99.88 | schematic (column extracted) |
+| sense_hold | >= 150 ps | 558.9 | 587.6 | 532.7 | 541.5 | 725.7 | schematic (column extracted) |
+| macro_retention_current | <= 1.6 uA |  |  | 1.49 |  |  | schematic (column extracted) |
+| write_left | >= 30 % | 51.79 | 52.05 | 48.54 | 44.8 | 53.04 | schematic (column extracted) |
+| write_trip | >= 50 mV | 159.3 | 97.34 | 231.7 | 85.4 | 182.5 | schematic |
+
+The project's own rows (signoff/column.toml):
+
+| Row | Limit | tt | ss | ff | sf | fs | Netlist |
+|---|---|---|---|---|---|---|---|
+| bitline_split | >= 100 mV | 565.6 | 342.8 | 757.6 | 376.9 | 477.2 | layout (column extracted) |
+<!-- end of results -->
+
+The column is drawn by `layout/column.py` and signed off on its own by `signoff run
+signoff/column.toml` (DRC zero in the kit's deck, LVS matched, extraction of capacitance only,
+and its read row at five corners). Every bench of the macro that holds the column simulates
+that extraction, while ctrl, the decoders, segment control and dout stay schematic. Corners as
+the lock gives them: tt 1.20 V 27 C; ss 1.08 V -40 C; ff 1.32 V 85 C; sf 1.08 V -40 C; fs
+1.08 V 85 C. SNM rows are mean minus 3 sigma of 100 mismatch samples, sa_offset the sigma of
+50, write_left and write_trip mean minus 3 sigma of 50.
+
+Two figures are not yet what they seem. The power row counts the macro's supplies only, since
+keepalive is co-simulated without a supply current, so its own power is still to be added
+(listed in `signoff/pending`). The stretch row sa_offset misses its 10 mV at ff by 0.38 mV. After that run, the column
+benches' SAE drive was brought to one sixteenth of ctrl's present driver, which gives
+10.86 mV at ff and bitline splits of 511.4, 289.8, 710.8, 338.6 and 412.8 mV at tt, ss, ff, sf
+and fs (single-bench runs, extracted column), so the sa_offset and bitline_split figures in
+the tables above come from the earlier bench.
+The model, keepalive's benches and flow, the planted faults and the datasheet are not built
+yet, and the rows that wait for them are listed in `signoff/pending`.
 
 ## Running it
 
@@ -102,18 +123,28 @@ source:
 
 ```
 make pattern   # the whole macro writes, retains and reads the pattern at the typical corner
-make test      # installs numpy and pytest, builds everything and runs the project's tests
+make test      # builds everything, the column's GDS included, and runs the project's tests
 ```
 
+`make pattern` took 26 min 28 s (26.4 CPU minutes) on 2026-12-24 with other simulations
+sharing the machine, with the sense amplifier and ctrl from before their energy changes. In
+the CI run quoted above, the pattern took 21.5 to 24.9 minutes a corner, with the five corners
+and the other testbenches sharing 8 cores. Both are above the plan's aim of 20 core-minutes a
+corner.
+
 `.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending` and its own wall time.
+`signoff/`, and prints `signoff/pending` and its own wall time. On a clean clone at commit 1909679
+it ran for 40 min 9 s on 8 cores and ended with exit code 0: SIGNOFF PASS for the column and
+SIGNOFF OPEN for linebuf, whose open rows are all in `signoff/pending`.
 
 The project needs `signoff`, the sign-off command installed on the machine: it runs the
 testbenches at every corner and holds each figure to the specification's limits. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`, which CI prints. It also needs ngspice 45 with the XSPICE code models and
 Icarus Verilog's libvvp for the keepalive co-simulation, xschem, Icarus Verilog, the IHP SG13G2
-PDK under `PDK_ROOT`, and Python 3 with numpy and pytest.
+PDK under `PDK_ROOT`, KLayout, and Python 3 with its venv module. `make` installs numpy,
+pytest and the klayout module at the versions in `requirements.txt` into `build/venv`, where
+the post scripts and the tests run.
 
 ## Layout of the repository
 
@@ -125,9 +156,12 @@ PDK under `PDK_ROOT`, and Python 3 with numpy and pytest.
 | `benches/` | ngspice testbenches; `benches/stimulus/` is typed out by `scripts/stimulus.py` |
 | `post/` | measurement scripts that read what the testbenches write |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the design review table |
+| `layout/` | the column's KLayout script, its PNG script and the project's own rule check (LU.b, wide-line spacing) |
+| `results/` | values.csv of the sign-off run that the README quotes, with its commit, date and command |
+| `doc/` | design notes, the design review table, the layout PNG |
 
-Schematic levels carry estimated wire loads as plain capacitors: 8 fF on each bitline and each
-wordline, 2 fF of VVDD per column and segment, and 10 fF on each control line across the columns.
-Junction areas and perimeters are left at zero in every schematic, so the kit's MOS subcircuits
-compute them from the width and the number of fingers.
+The column is simulated from its extraction, so it carries no estimated wire loads. The level
+above carries them as plain capacitors: 8 fF on each wordline and 10 fF on each control line
+(PCH_B, SAE, WEP, WLEN, each HDR_B) across the columns. Junction areas and perimeters are left
+at zero in every schematic, so the kit's MOS subcircuits compute them from the width and the
+number of fingers.

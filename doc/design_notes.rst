@@ -422,10 +422,12 @@ precharge      MPEQ (equalizer)          0.4/0.13             shares the written
                                                               and fills the 2.0 um PCH_B budget
 sense_amp      MINL, MINR (input pair)   4/0.25, 2 fingers    5.5 mV of pair offset, and half the
                                                               channel charge that the bitlines lose at SAE
-sense_amp      MNL, MNR (NMOS latch)     4/0.25, 2 fingers    its gate and drain are most of the load on
-                                                              SO and SOB, which every read swings
+sense_amp      MNL, MNR (NMOS latch)     4/0.35, 2 fingers    its offset reaches the input at 1.1 to
+                                                              1.6, so it is longer than the pair; its
+                                                              gate and drain are most of the SO load
 sense_amp      MPL, MPR (PMOS latch)     1.5/0.25, 2 fingers  its offset reaches the input at about 0.4
-sense_amp      MTAIL                     1.2/0.13, 2 fingers  the NMOS budget of SAE
+sense_amp      MTAIL                     0.6/0.13, 2 fingers  a weak tail lets the pair integrate longer
+                                                              before the latch takes over
 sense_amp      MRSO, MRSOB               0.35/0.13            output reset
 sense_amp      MEQO (output equalizer)   0.2/0.13             clears the last decision during reset
 write_driver   MDBL, MDBLB               0.8/0.13             the DW and DWB budgets
@@ -717,6 +719,29 @@ decision.
 **The lower end dummy floated.** Its ground bar stopped above the tail, so all of its
 terminals sat on a net of their own. The LVS drops shorted devices, so it still matched.
 The bar now runs down to the bottom ground rail.
+
+**The offset at ff missed the stretch limit after the faster SAE edge.** With the column
+benches' SAE driven from one sixteenth of ctrl's 6/9 um driver, ``sa_offset`` at ff gave
+10.86 mV against 10 mV (50 samples, extracted column). Three attempts, each with
+``signoff sim signoff/linebuf.toml sa_offset --corner ff --samples 50``:
+
+1. The NMOS latch and its end dummy from L = 0.25 to 0.35 um: 10.39 mV.
+2. A study on hand copies of one of those runs, with the kit's per-instance ``mm_ok=0`` on
+   every device but one group (24 seeds at ff, extracted netlist edited for the size
+   variants): input pair 5.63 mV, NMOS latch 7.20 mV, PMOS latch 2.58 mV, everything else
+   1.44 mV of sigma. With every device mismatched, the same 24 seeds gave 11.88 mV at the
+   present sizes, 12.55 mV with a 0.5 um NMOS latch, 10.86 mV with the tail halved, and
+   10.22 mV with the tail halved and the input pair doubled. The NMOS latch takes over
+   before the pair has built its differential; a longer latch is slower and lets the
+   systematic part grow, while a weaker tail gives the pair more time.
+3. The tail from 1.2 to 0.6 um (two fingers): 9.23 mV at ff, and 7.86, 6.80, 6.89 and
+   8.29 mV at tt, ss, sf and fs (``--corner tt,ss,sf,fs --samples 50``).
+
+The wider input pair was not kept: it bought 0.6 mV on the 24 seeds for 2.5 um more column
+and more charge kicked onto the bitlines. The cost of the slower SA, at ss on the macro
+(``access --corner ss``): read access 3.108 ns against 2.999 ns, Q at 90 % 467.5 ps before
+SAE falls against 532.7 ps, split at SAE 171.3 mV. ``power`` at tt reads 0.2744 mW against
+0.2713 mW, the longer latch's gate charge outweighing the smaller tail.
 
 **The output pair was wider than its load.** MQP and MQN were 2/0.13 and 1/0.13 um for the
 10 fF on Q, with a 0.4/0.8 um set inversion to drive the 2 um gate. They are now 1.2/0.6 um
@@ -1177,8 +1202,8 @@ gave no value, which leaves the widest offsets out of the sigma. The ramp now sp
 (about 5 sigma) in 48 steps of 2.5 mV. ``signoff sim signoff/linebuf.toml sa_offset
 --corner tt --samples 30`` gives a value for every sample: mean -3.5 mV, sigma 12.0 mV,
 from -40.7 to 14.9 mV, against the stretch limit of 10 mV. The schematic column gave 6.1 to
-7.3 mV of sigma (above); the extracted column with 13 fF on SO and SOB and 28.5 fF on each
-bitline has not yet been analysed for the cause of the difference.
+7.3 mV of sigma (above). That run had the input-pair drain resets, which set most of the
+difference and were then removed (see "The drain resets set the extracted offset" above).
 
 Supply and temperature crossings
 --------------------------------
@@ -1333,9 +1358,10 @@ the periphery follows from top to bottom:
   output resets and equalizer, and the PMOS latch;
 * the NMOS latch, the input pair and the tail.
 
-The column pitch is 4.35 um and the column is 110.38 um tall. PCell wells overhang the
-edges by 0.16 um, so the drawn box is 4.67 x 110.38 um (515.5 um2, signoff's
-column.area_um2), and 16 abutted columns take 69.6 x 110.38 um.
+The column pitch is 4.35 um and the column is 110.83 um tall. PCell wells overhang the
+edges by 0.16 um, so the drawn box is 4.67 x 110.83 um (517.6 um2, signoff's
+column.area_um2, ``signoff run signoff/column.toml --only drc,lvs``), and 16 abutted
+columns take 69.6 x 110.83 um.
 
 ==========  ========================================================================
 Layer       Use

@@ -338,8 +338,9 @@ rail("VDD", "n", -22.75)
 
 def finger_stack(kind, width, length, fingers, y, roles, gate_x):
     """Places turned devices downward from y; roles give each device's strip nets and gate net, and the gate side."""
+    pitch = length + 0.38  # one gate and one contacted strip
     for strips, gate_net, left in roles:
-        metal, poly = pen.device(kind, CENTER + width / 2, y - 0.63 * fingers - 0.30, rotate=True,
+        metal, poly = pen.device(kind, CENTER + width / 2, y - pitch * fingers - 0.30, rotate=True,
                                  w=f"{width * fingers}u", l=f"{length}u", ng=fingers)
         for strip, (net, *places) in zip(metal, strips):
             for x in places:
@@ -353,13 +354,17 @@ def finger_stack(kind, width, length, fingers, y, roles, gate_x):
         middle = (poly[0].bottom + poly[-1].top) / 2
         pen.contact(x, middle)
         yield metal, poly, x, middle
-        y -= 0.63 * fingers + 0.30 + 0.21
+        y -= pitch * fingers + 0.30 + 0.21
 
 
 SOB_X = CELL_WIDTH - SO_X
 BLB_DRAIN_X = CELL_WIDTH - BL_DRAIN_X
 
 DRAIN_FINGERS = 1
+# the NMOS latch's threshold mismatch reaches the input at 1.1 to 1.6, so it is longer than the pair
+LATCH_N_LENGTH = 0.35
+# a weaker tail lets the input pair integrate longer before the latch takes over
+TAIL_WIDTH = 0.6
 
 # pull-up latch, sources to side bars
 bars = []
@@ -383,9 +388,9 @@ label("SO", "m2", SO_X - 0.08, -23.6, SO_X + 0.08, -23.2)
 label("SOB", "m2", SOB_X - 0.08, -23.6, SOB_X + 0.08, -23.2)
 
 
-def dummy(y):
-    """Turned end dummy with every terminal on a ground bar at the right."""
-    metal, poly = pen.device("nmos", CENTER + 1.0, y, rotate=True, w="2u", l="0.25u", ng=1)
+def dummy(y, length=0.25):
+    """Turned end dummy, as long as the pair it ends, with every terminal on a ground bar at the right."""
+    metal, poly = pen.device("nmos", CENTER + 1.0, y, rotate=True, w="2u", l=f"{length}u", ng=1)
     bar = CELL_WIDTH - 0.98
     pen.box("m1", metal[0].right - 0.01, metal[0].bottom, bar, metal[-1].top)
     pen.box("poly", poly[0].right - 0.01, poly[0].bottom, bar + 0.08, poly[0].top)
@@ -396,14 +401,14 @@ def dummy(y):
 # pull-down latch and input pair, with end dummies tied to ground
 rail("VSS", "p", LATCH_P_BOTTOM - 0.97)
 ground_rail = LATCH_P_BOTTOM - 0.97
-metal, bar = dummy(ground_rail - 1.26)
+metal, bar = dummy(ground_rail - 1.31, LATCH_N_LENGTH)
 pen.box("m1", bar, metal[0].bottom, bar + 0.16, ground_rail + 0.1)
-y = ground_rail - 1.26 - 0.21
+y = ground_rail - 1.31 - 0.21
 # each drain track is placed on the far side, so an output track runs beside the drain of its
 # own side, whose coupling helps the decision, rather than beside the other drain
 latch = [((("BL_DRAIN", BLB_DRAIN_X), ("SOB", SOB_X), ("BL_DRAIN", BLB_DRAIN_X)), "SO", True),
          ((("BLB_DRAIN", BL_DRAIN_X), ("SO", SO_X), ("BLB_DRAIN", BL_DRAIN_X)), "SOB", False)]
-for metal, poly, x, middle in finger_stack("nmos", 2.0, 0.25, DRAIN_FINGERS, y, [latch[0], latch[1], latch[1], latch[0]], 0.865):
+for metal, poly, x, middle in finger_stack("nmos", 2.0, LATCH_N_LENGTH, DRAIN_FINGERS, y, [latch[0], latch[1], latch[1], latch[0]], 0.865):
     gate_track = 0.80 if x < CENTER else CELL_WIDTH - 0.80
     pen.box("m1", min(gate_track, x), middle - 0.13, max(gate_track, x), middle + 0.13)
     track("SO" if x < CENTER else "SOB", gate_track, middle)
@@ -431,7 +436,7 @@ dummy_bar_top = metal[-1].top
 # tail: both fingers joined above the device, contact off to the left for SAE
 tail_line = dummy_bottom - 0.41
 tail_top = tail_line - 0.5
-metal, poly = pen.device("nmos", CENTER - 0.66, tail_top - 0.6, w="1.2u", l="0.13u", ng=2)
+metal, poly = pen.device("nmos", CENTER - 0.66, tail_top - TAIL_WIDTH / 2, w=f"{TAIL_WIDTH}u", l="0.13u", ng=2)
 for x in (SO_X, SOB_X):
     track("TAIL", x, tail_line)
 pen.box("m1", SO_X - 0.16, tail_line - 0.16, SOB_X + 0.16, tail_line + 0.16)

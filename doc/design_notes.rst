@@ -820,9 +820,10 @@ segment rail is the heaviest. The access time is the worse of the two reads of w
 the split and the Q margin the smallest of the four reads. The table was made with the
 lean ctrl and the earlier sense amplifier, and the figures in parentheses are those of the
 same bench before the energy changes described under energy per cycle. The present design
-(lean ctrl and resized sense amplifier) gives the row below in the CI run at commit 1909679
-(``.ci/run`` on a clean clone, 2026-12-24, extracted column), with no read error and the
-other segments' HDR_B at 99.88 % of VDD or more.
+(lean ctrl, and the resized sense amplifier with its 4/0.35 NMOS latch and 0.6 um tail)
+gives the row below in the CI run at commit 8e68bf7 (``.ci/run`` on a clean clone,
+2026-12-25, extracted column), with no read error and the other segments' HDR_B at 99.88 %
+of VDD or more.
 
 ======  ===============  ===============  ===============  ===============  ==========  ===========
 Corner  access           wake             split at         Q margin         other       read errors
@@ -839,10 +840,10 @@ fs      2.765 (2.679)    274.5 (244.0)    189.3 (190.3)    631.9 (720.6)    99.8
 ===============  =======  =======  =======  =======  =======
 CI run           tt       ss       ff       sf       fs
 ===============  =======  =======  =======  =======  =======
-access (ns)      2.064    2.999    1.615    2.420    2.672
-wake (ps)        203.3    243.6    182.3    336.9    274.7
-split (mV)       216.3    177.0    227.8    158.9    213.4
-Q margin (ps)    558.9    587.6    532.7    541.5    725.7
+access (ns)      2.128    3.107    1.669    2.505    2.763
+wake (ps)        203.3    243.5    182.3    336.9    274.7
+split (mV)       209.5    171.3    221.7    155.1    205.6
+Q margin (ps)    484.2    467.5    474.1    443.9    625.6
 ===============  =======  =======  =======  =======  =======
 
 Every row of the specification and of the project on this bench is met at all five corners.
@@ -851,8 +852,8 @@ error at tt and ff. It read them all at the five corners before the energy chang
 sf and fs were not rerun. ``signoff sim signoff/linebuf.toml write_margin --corner C
 --samples N`` gives the ``write_left`` figures below (mean minus 3 sigma, extracted column),
 against 30 %. The single-bench rows below were made with the lean ctrl and the earlier
-sense amplifier. In the CI run at commit 1909679, with the present design and signoff's 50
-samples, write_left reads 51.8 %, 52.0 %, 48.5 %, 44.8 % and 53.0 % at tt, ss, ff, sf and fs,
+sense amplifier. In the CI run at commit 8e68bf7, with the present design and signoff's 50
+samples, write_left reads 50.8 %, 50.7 %, 48.0 %, 42.8 % and 52.0 % at tt, ss, ff, sf and fs,
 and second_edge and the pattern read every bit with no error at all five corners.
 
 =============================  ======  ======  ======  ======  ======
@@ -866,7 +867,7 @@ Before the energy changes, ``signoff sim signoff/linebuf.toml pattern --corner t
 512 bits back with no error, every read toggles all 16 bits and the rails are held in retention for 39.85 ns
 (extracted column). The pattern was not run at the other corners with that ctrl by itself.
 
-The access time at ss is 2.999 ns in the CI run, inside the 4.0 ns limit but above the 2.0 ns
+The access time at ss is 3.107 ns in the CI run, inside the 4.0 ns limit but above the 2.0 ns
 design target,
 because the wake delay now waits for the heavier rail. A write cycle at ss clears the run
 latch 4.12 ns after CLK and a read 3.82 ns after it (debugging copy of the ``access`` deck
@@ -938,10 +939,11 @@ VDD and VDDA                                       333.6       319.1
 
 ``signoff sim signoff/linebuf.toml power --corner tt`` gives 0.3173 mW with the present ctrl
 and dout and the earlier sense amplifier (0.3317 mW before). With the resized sense amplifier
-as well, the same run gives 0.2713 mW, which the CI run at commit 1909679 repeats (0.2713 mW).
+as well, the same run gives 0.2713 mW, which a clean-clone CI run of 2026-12-24 repeated. With
+the 4/0.35 NMOS latch and the 0.6 um tail, the CI run at commit 8e68bf7 gives 0.2744 mW.
 That is within the specification's 0.3 mW for the macro's own supplies, but keepalive's own
 power is not yet in the figure, and the plan's estimate of 0.05 mW for it is more than the
-remaining 0.029 mW.
+remaining 0.026 mW.
 
 Most of what remains in ctrl is the charge of the lines it drives. The last stages of SAE
 (12.8 uW), WEP (14.0 uW), PCH_B (12.1 uW), WLEN (6.0 uW) and ACT (4.5 uW) charge the extracted
@@ -1189,7 +1191,7 @@ ss,tt``).
 **The column benches drove SAE from an old share of the driver.** ``sa_offset.sp`` and
 ``column_read.sp`` drove SAE through a 0.2/0.3 um inverter, one sixteenth of the first 3/4.5
 um SAE driver, while ctrl now ends in 6/9 um. Both now use 0.375/0.5625 um. The faster edge
-moves the offset sigma at ff from 10.38 mV (CI run at commit 1909679) to 10.86 mV
+moves the offset sigma at ff from 10.38 mV (clean-clone CI run of 2026-12-24 23:50 UTC) to 10.86 mV
 (``signoff sim signoff/linebuf.toml sa_offset --corner ff --samples 50``), and the bitline
 split at the SAE rise to 511.4, 289.8, 710.8, 338.6 and 412.8 mV at tt, ss, ff, sf and fs
 (``signoff sim signoff/column.toml column_read``), since SAE crosses 50 % earlier. The
@@ -1229,6 +1231,10 @@ write_left             >= 30 %         52.9             47.9             50.3
 sa_offset (stretch)    <= 10 mV        7.39             8.48             7.66
 bitline_split          >= 100 mV       604.8            507.4            420.7
 =====================  ==============  ===============  ===============  ===============
+
+The table was made before the NMOS latch went to 0.35 um and the tail to 0.6 um (see "The
+offset at ff missed the stretch limit" under the energy and offset of the extracted column),
+and the crossings have not been rerun with that sense amplifier.
 
 The decode bench at the same points gives the address 28.0 ps (ss), 50.4 ps (ff) and
 51.3 ps (tt) ahead of ACT, and a stale select below 22.1 mV. The earlier runs of

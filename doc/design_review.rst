@@ -214,7 +214,8 @@ sim signoff/linebuf.toml BENCH --corner C`` on the extracted column on 2026-12-2
        own drains; narrow long-gate delay stages, shorter tapers and a smaller write load in
        ctrl; a smaller dout output pair.
      - ``power`` at tt: 0.271 mW (keepalive's own power not yet counted, on the pending list);
-       ``access`` at five corners: every row met, 2.999 ns at ss.
+       ``access`` at five corners: every row met, 2.999 ns at ss (3.107 ns in the CI run at
+       8e68bf7, after the offset change below).
    * - The extracted SA offset was 12.0 mV sigma against 7.1 mV on the schematic.
      - moderate
      - The drain resets, whose mismatch the tail injected into the drains, were removed.

@@ -219,29 +219,17 @@ def test_fewest_toggles_over_reads(tmp_path, capsys, early):
 
 # inputs that must fail
 
-def test_start_outside_retention_fails(tmp_path, capsys):
+@pytest.mark.parametrize("signal, level", [("vvdd3", 0.75), ("hdr_b3", 0.3), ("sae", 0.0)],
+                         ids=["start_outside_retention", "header_on_at_start", "read_without_sae"])
+def test_signal_held_wrong_fails(tmp_path, capsys, signal, level):
     run = build([Access(15), Access(15, write=True)])
-    run.constant("vvdd3", 0.75)
-    code, _ = figures(tmp_path, capsys, run)
-    assert code == 1
-
-
-def test_header_on_at_start_fails(tmp_path, capsys):
-    run = build([Access(15), Access(15, write=True)])
-    run.constant("hdr_b3", 0.3)
+    run.constant(signal, level)
     code, _ = figures(tmp_path, capsys, run)
     assert code == 1
 
 
 def test_run_without_write_fails(tmp_path, capsys):
     code, _ = figures(tmp_path, capsys, build([Access(15)]))
-    assert code == 1
-
-
-def test_read_without_sae_fails(tmp_path, capsys):
-    run = build([Access(15), Access(15, write=True)])
-    run.constant("sae", 0.0)
-    code, _ = figures(tmp_path, capsys, run)
     assert code == 1
 
 

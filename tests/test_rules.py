@@ -68,29 +68,14 @@ def n_plus(x1, y1, x2, y2):
 
 # LU.b
 
-def test_lu_b_clean_worst_distance(tmp_path):
-    figures, _ = measured(draw(tmp_path, n_plus(0, 0, 2, 2) + tie(7, 0, 9, 2)))
-    assert figures["lu_b_violations"] == 0
-    assert figures["lu_b_worst_um"] == pytest.approx(7.0, abs=0.01)
-
-
-def test_lu_b_far_n_plus(tmp_path):
-    figures, text = measured(draw(tmp_path, n_plus(0, 0, 2, 2) + tie(27, 0, 29, 2)))
-    assert figures["lu_b_violations"] == 1
-    assert figures["lu_b_worst_um"] == pytest.approx(27.0, abs=0.01)
-    assert "LU.b: N+ at (0.000, 0.000) to" in text
-
-
-def test_lu_b_exactly_20um_passes(tmp_path):
-    figures, _ = measured(draw(tmp_path, n_plus(0, 0, 2, 2) + tie(20, 0, 22, 2)))
-    assert figures["lu_b_violations"] == 0
-    assert figures["lu_b_worst_um"] == pytest.approx(20.0, abs=0.01)
-
-
-def test_lu_b_20_05um_fails(tmp_path):
-    figures, _ = measured(draw(tmp_path, n_plus(0, 0, 2, 2) + tie(20.05, 0, 22.05, 2)))
-    assert figures["lu_b_violations"] == 1
-    assert figures["lu_b_worst_um"] == pytest.approx(20.05, abs=0.01)
+# a tie to the right of a 2 um N+ square, its near edge at the distance given
+@pytest.mark.parametrize("distance, count", [(7.0, 0), (20.0, 0), (20.05, 1), (27.0, 1)],
+                         ids=["clean", "exactly_20um_passes", "20_05um_fails", "far_n_plus"])
+def test_lu_b_tie_distance(tmp_path, distance, count):
+    figures, text = measured(draw(tmp_path, n_plus(0, 0, 2, 2) + tie(distance, 0, distance + 2, 2)))
+    assert figures["lu_b_violations"] == count
+    assert figures["lu_b_worst_um"] == pytest.approx(distance, abs=0.01)
+    assert ("LU.b: N+ at (0.000, 0.000) to" in text) == bool(count)
 
 
 @pytest.mark.parametrize("rise, worst, count", [(15.9, 19.92, 0), (16.1, 20.08, 1)])

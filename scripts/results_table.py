@@ -13,9 +13,8 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 BEGIN, END = "<!-- results: typed by scripts/results_table.py -->", "<!-- end of results -->"
 
 
-def column_benches(config):
+def column_benches(data):
     """Benches of a configuration that simulate the drawn column, as a deck or a command."""
-    data = tomllib.loads((ROOT / config).read_text())
     found = set()
     for bench in data.get("bench", []):
         if "deck" in bench:
@@ -35,9 +34,8 @@ def source(row, netlists, extracted):
     return ", ".join(netlists)
 
 
-def rows_of(config):
+def rows_of(data):
     """Every [[spec]] row of a configuration and the files it includes, in order, with its origin."""
-    data = tomllib.loads((ROOT / config).read_text())
     rows = []
     for include in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
         rows += [dict(row, locked=True) for row in tomllib.loads((ROOT / include).read_text()).get("spec", [])]
@@ -105,9 +103,10 @@ def main():
         values_path = ROOT / f"results/{title}.values.csv"
         if not values_path.exists():
             sys.exit(f"{values_path.relative_to(ROOT)}: missing")
-        rows = rows_of(config)
+        data = tomllib.loads((ROOT / config).read_text())
+        rows = rows_of(data)
         values = values_of(values_path)
-        extracted = column_benches(config)
+        extracted = column_benches(data)
         locked = [row for row in rows if row["locked"]]
         own = [row for row in rows if not row["locked"]]
         if locked:

@@ -739,9 +739,9 @@ benches' SAE driven from one sixteenth of ctrl's 6/9 um driver, ``sa_offset`` at
 
 The wider input pair was not kept: it bought 0.6 mV on the 24 seeds for 2.5 um more column
 and more charge kicked onto the bitlines. The cost of the slower SA, at ss on the macro
-(``access --corner ss``): read access 3.108 ns against 2.999 ns, Q at 90 % 467.5 ps before
-SAE falls against 532.7 ps, split at SAE 171.3 mV. ``power`` at tt reads 0.2744 mW against
-0.2713 mW, the longer latch's gate charge outweighing the smaller tail.
+with the extracted column and the schematic periphery (``access --corner ss``): read access 3.108 ns against 2.999 ns, Q at 90 % 467.5 ps before
+SAE falls against 532.7 ps, split at SAE 171.3 mV. ``power`` at tt (same netlists) reads 0.2744 mW
+against 0.2713 mW, the longer latch's gate charge outweighing the smaller tail.
 
 **The output pair was wider than its load.** MQP and MQN were 2/0.13 and 1/0.13 um for the
 10 fF on Q, with a 0.4/0.8 um set inversion to drive the 2 um gate. They are now 1.2/0.6 um

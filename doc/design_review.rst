@@ -228,8 +228,8 @@ sim signoff/linebuf.toml BENCH --corner C`` on the extracted column on 2026-12-2
        from one sixteenth of ctrl's present driver.
      - minor
      - NMOS latch 4/0.35 and tail 0.6/0.13, after a study of each device group's share.
-     - ``sa_offset`` at five corners, 50 samples: 9.23 mV at ff, 6.80 to 8.29 mV elsewhere;
-       ``access`` at ss 3.108 ns; ``power`` at tt 0.2744 mW.
+     - ``sa_offset`` at five corners, 50 samples, extracted column: 9.23 mV at ff, 6.80 to
+       8.29 mV elsewhere; ``access`` at ss 3.108 ns; ``power`` at tt 0.2744 mW.
    * - ``powerup`` at ss had not finished after 20 minutes.
      - moderate
      - 1 Tohm from every node to ground, so the unpowered nodes stay defined.

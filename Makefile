@@ -8,16 +8,25 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/rtl/keepalive_cosim.vvp
+STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 VENV := build/venv
 GDS := build/gds/column.gds
 
-.PHONY: all netlists rtl layout png venv test pattern rules clean
+.PHONY: all netlists rtl synth layout png venv test pattern rules clean
 
-all: netlists rtl layout venv
+all: netlists rtl synth layout venv
 
 netlists: $(NETLISTS)
 
 rtl: $(COSIM)
+
+synth: build/netlist/keepalive.v
+
+# the yosys script reads the typical Liberty from a fixed path in build
+build/netlist/keepalive.v: rtl/keepalive.sv rtl/keepalive.ys
+	@mkdir -p build/netlist build/rtl
+	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/rtl/typ.lib
+	yosys -q -l build/netlist/keepalive.log rtl/keepalive.ys
 
 # xschem needs a writable ~/.xschem, and runs started together can drop the netlist
 # unless undo is kept in memory

@@ -1,0 +1,33 @@
+flow_dir := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+stdcell_lib := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+export DESIGN_NAME = keepalive
+export DESIGN_NICKNAME = keepalive
+export PLATFORM = ihp-sg13g2
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(flow_dir)/../rtl/keepalive.sv
+export SDC_FILE = $(flow_dir)/constraint.sdc
+
+# the kit's own Liberty, as the sign-off timing reads it
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(stdcell_lib)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(stdcell_lib)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES = $(stdcell_lib)/sg13g2_stdcell_typ_1p20V_25C.lib
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.60
+
+# Liberty's fanout limit of 8 holds on the clock tree as well
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# the platform's tracks miss the cell grid, and on them with its layer adjustment routing took
+# twice as long
+export MAKE_TRACKS = $(flow_dir)/tracks.tcl
+export FASTROUTE_TCL = $(flow_dir)/fastroute.tcl
+
+# no decap cells, because their Metal1 reaches into the row and fillers go in after detailed routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -191,6 +191,16 @@ def second_edge():
     return sequence
 
 
+def model_read():
+    # two idle cycles with SLEEP high, then word 15 read from its segment held in retention
+    sequence = Sequence(10e-9)
+    sequence.cycle()
+    sequence.cycle()
+    sequence.cycle(1, 0, 15, 0, 1, start_word(15))
+    sequence.cycle()
+    return sequence
+
+
 if __name__ == "__main__":
     folder = Path(__file__).resolve().parent.parent / "benches" / "stimulus"
     folder.mkdir(exist_ok=True)
@@ -198,5 +208,6 @@ if __name__ == "__main__":
                          (access, "reads and writes from retention, SLEEP high then low"),
                          (leak, "active idle then retention, clock stopped"),
                          (power, "each word written and read back at 100 MHz"),
-                         (second_edge, "runt second edges into a write and a read")):
+                         (second_edge, "runt second edges into a write and a read"),
+                         (model_read, "one read of word 15 from retention, SLEEP high")):
         (folder / f"{build.__name__}.spice").write_text(build().text(title))

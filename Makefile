@@ -20,13 +20,17 @@ netlists: $(NETLISTS)
 
 rtl: $(COSIM)
 
-synth: build/netlist/keepalive.v
+synth: build/netlist/keepalive.v build/netlist/keepalive.spice
 
 # the yosys script reads the typical Liberty from a fixed path in build
 build/netlist/keepalive.v: rtl/keepalive.sv rtl/keepalive.ys
 	@mkdir -p build/netlist build/rtl
 	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/rtl/typ.lib
 	yosys -q -l build/netlist/keepalive.log rtl/keepalive.ys
+
+# the power testbench simulates keepalive on the kit's standard-cell transistors
+build/netlist/keepalive.spice: build/netlist/keepalive.v scripts/keepalive_spice.py
+	$(PYTHON) scripts/keepalive_spice.py $< $@
 
 # xschem needs a writable ~/.xschem, and runs started together can drop the netlist
 # unless undo is kept in memory

@@ -29,9 +29,13 @@ def column():
     return "\n".join(lines + [".ends", ""])
 
 
-def linebuf():
-    pins = f"CLK CE WE {down('A', 4)} {down('D', BITS)} {down('Q', BITS)} SLEEP VDD VDDA VRET VSS"
-    lines = [HEADER + f".subckt linebuf {pins}", ""]
+def linebuf(cosimulated=True):
+    """The macro, or with cosimulated=False the macro without keepalive and with AWAKE[3:0] as
+    pins. Both carry the same body rather than one holding the other, so that every bench
+    probes the same inner nets (xdut.VVDD0) whichever it instantiates."""
+    awake = "" if cosimulated else f" {down('AWAKE', SEGMENTS)}"
+    pins = f"CLK CE WE {down('A', 4)} {down('D', BITS)} {down('Q', BITS)} SLEEP{awake} VDD VDDA VRET VSS"
+    lines = [f".subckt {'linebuf' if cosimulated else 'linebuf_core'} {pins}", ""]
 
     lines.append("* control and decode")
     lines.append(f"xctrl CLK CE WE {down('A', 4)} {down('D', BITS)} {down('a_q', 4)} ACT PCH_B WLEN SAE WEP")
@@ -45,13 +49,14 @@ def linebuf():
     lines += [f"xsegment{segment} S{segment} AWAKE{segment} HDR_B{segment} VVDD{segment} VRET VDD VDDA VSS segctl"
               for segment in range(SEGMENTS)]
 
-    lines += ["", "* keep-alive controller, co-simulated",
-              ".model keepalive_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p",
-              ".model keepalive_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-              ".model keepalive_logic d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/keepalive_cosim.vvp\"] delay=300p",
-              "akeepalive_in [CLK SLEEP CE A3 A2] [clock_d sleep_d enable_d segment1_d segment0_d] keepalive_in",
-              "akeepalive [clock_d sleep_d enable_d segment1_d segment0_d] [awake3_d awake2_d awake1_d awake0_d] keepalive_logic",
-              "akeepalive_out [awake3_d awake2_d awake1_d awake0_d] [AWAKE3 AWAKE2 AWAKE1 AWAKE0] keepalive_out"]
+    if cosimulated:
+        lines += ["", "* keep-alive controller, co-simulated",
+                  ".model keepalive_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p",
+                  ".model keepalive_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+                  ".model keepalive_logic d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/keepalive_cosim.vvp\"] delay=300p",
+                  "akeepalive_in [CLK SLEEP CE A3 A2] [clock_d sleep_d enable_d segment1_d segment0_d] keepalive_in",
+                  "akeepalive [clock_d sleep_d enable_d segment1_d segment0_d] [awake3_d awake2_d awake1_d awake0_d] keepalive_logic",
+                  "akeepalive_out [awake3_d awake2_d awake1_d awake0_d] [AWAKE3 AWAKE2 AWAKE1 AWAKE0] keepalive_out"]
 
     lines += ["", "* columns and outputs"]
     for bit in range(BITS):
@@ -97,8 +102,11 @@ def start_check():
     for row in range(WORDS):
         cells = [f"xdut.xcolumn{bit}.xcell{row}" for bit in range(BITS)]
         lines.append(".save " + " ".join(f"v({cell}_q) v({cell}_qb)" for cell in cells))
-    lines += ["", ".control", "let start = 0", "while v(CLK)[start] < 0.5 and start < length(v(CLK)) - 1",
-              "  let start = start + 1", "end",
+    # the uic start can lift CLK above 0.5 V for a few steps (keepalive's 16 clock pins do), so
+    # the search first waits for CLK to be low, then takes the first rise
+    lines += ["", ".control", "let start = 0",
+              "while v(CLK)[start] > 0.5 and start < length(v(CLK)) - 1", "  let start = start + 1", "end",
+              "while v(CLK)[start] < 0.5 and start < length(v(CLK)) - 1", "  let start = start + 1", "end",
               "if v(CLK)[start] < 0.5", '  echo "the clock never rises, so the start state is not checked"',
               "  quit 1", "end", "let start_split = 1e3"]
     for row in range(WORDS):
@@ -120,6 +128,6 @@ def start_check():
 if __name__ == "__main__":
     folder = Path(__file__).resolve().parent.parent / "spice"
     (folder / "column.spice").write_text(column())
-    (folder / "linebuf.spice").write_text(linebuf())
+    (folder / "linebuf.spice").write_text(HEADER + linebuf() + "\n" + linebuf(cosimulated=False))
     (folder.parent / "benches" / "start_state.ic").write_text(start_state())
     (folder.parent / "benches" / "start_check.spice").write_text(start_check())

@@ -12,7 +12,7 @@ STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 VENV := build/venv
 GDS := build/gds/column.gds
 
-.PHONY: all netlists rtl synth layout png venv test pattern rules clean
+.PHONY: all netlists rtl synth layout png venv test pattern rules datasheet clean
 
 all: netlists rtl synth layout venv
 
@@ -71,6 +71,18 @@ pattern: all
 
 rules: venv
 	$(VENV)/bin/python layout/rules.py build/gds/column.gds
+
+# the datasheet's curves, from the model testbench's read and the SNM testbenches at tt
+DATASHEET := build/datasheet
+
+datasheet: all
+	signoff sim signoff/linebuf.toml model --corner tt --out $(DATASHEET)/model
+	signoff sim signoff/linebuf.toml snm_read --corner tt --samples 0 --at vdd=1.08 --out $(DATASHEET)/snm_read
+	signoff sim signoff/linebuf.toml snm_hold --corner tt --samples 0 --out $(DATASHEET)/snm_hold
+	$(VENV)/bin/python scripts/datasheet_plots.py \
+		--read $(DATASHEET)/model/spec/model/tt/read.txt \
+		--read-snm $(DATASHEET)/snm_read/spec/snm_read/tt_vdd_1.08 \
+		--hold-snm $(DATASHEET)/snm_hold/spec/snm_hold/tt
 
 clean:
 	rm -rf build

@@ -7,6 +7,10 @@ export PLATFORM = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(flow_dir)/../rtl/keepalive.sv
+
+# the netlist of make synth, whose clock gates the power testbench simulates, so the flow
+# places and routes the very cells that were measured
+export SYNTH_NETLIST_FILES = $(flow_dir)/../build/netlist/keepalive.v
 export SDC_FILE = $(flow_dir)/constraint.sdc
 
 # the kit's own Liberty, as the sign-off timing reads it

@@ -146,6 +146,19 @@ def column_ports(instance, bl, blb, wl, pch_b, sae, so, sob):
             f"c{instance}_q {instance}_q 0 10f\n")
 
 
+def output_state(vdd):
+    """Q holds the inverse of word 15, so every output bit toggles on the read, with the sense
+    amplifier's outputs precharged and the output latch's set and reset inputs idle."""
+    word = start_word(ROW)
+    lines = []
+    for bit in range(16):
+        q = 0 if word >> bit & 1 else vdd
+        latch = f"xdut.xdout{bit}"
+        lines.append(f".ic v(Q{bit})={q} v({latch}.QB)={vdd - q} v(xdut.SO{bit})={vdd} v(xdut.SOB{bit})={vdd}"
+                     f" v({latch}.SET)=0 v({latch}.RESET)=0 v({latch}.SET_B)={vdd}")
+    return "\n".join(lines) + "\n"
+
+
 def read_deck(header, netlist, vdd, vret):
     columns = " ".join(f"v(xdut.BL{bit}) v(xdut.BLB{bit})" for bit in range(16))
     signals = f"v(CLK) v(xdut.WL{ROW}) v(xdut.SAE) v(xdut.VVDD3) v(xdut.HDR_B3) v(Q0) {columns}"
@@ -169,7 +182,7 @@ xpins clk_in ce_in we_in a3_in a2_in a1_in a0_in d15_in d14_in d13_in d12_in d11
 
 xdut CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 + Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 SLEEP VDD VDDA VRET 0 linebuf
-""" + "".join(f"cq{bit} Q{bit} 0 10f\n" for bit in range(16)) + f"""
+""" + "".join(f"cq{bit} Q{bit} 0 10f\n" for bit in range(16)) + output_state(vdd) + f"""
 .control
 save {signals}
 * the keepalive bridges would cut trtol to 1, and the time step with it

@@ -15,14 +15,17 @@ module keepalive #(
 
     for (genvar s = 0; s < 4; s++) begin : segment
         logic [WIDTH-1:0] count;
+        logic access, change;
+
+        // a counter that keeps its value takes no clock edge once synthesis gates its clock
+        assign access = ce && seg == s;
+        assign change = access ? count != RELOAD : count != '0;
 
         always_ff @(posedge clk or posedge sleep) begin
             if (sleep)
                 count <= '0;
-            else if (ce && seg == s)
-                count <= RELOAD;
-            else if (count != '0)
-                count <= count - 1'b1;
+            else if (change)
+                count <= access ? RELOAD : count - 1'b1;
         end
 
         // gated by sleep as well, so awake is never unknown before the first clear

@@ -61,13 +61,12 @@ def main(argv=None):
     parser.add_argument("--read-snm", required=True, help="run folder of snm_read")
     parser.add_argument("--hold-snm", required=True, help="run folder of snm_hold")
     parser.add_argument("--out", default=str(ROOT / "doc"))
-    parser.add_argument("--run", default="signoff sim, tt")
     args = parser.parse_args(argv)
     out = Path(args.out)
     access(args.read, out / "access_from_retention.png",
-           f"read of word 15 from retention, extracted column ({args.run}, model bench)")
+           "read of word 15 from retention at tt, extracted column (model testbench)")
     butterflies(args.read_snm, args.hold_snm, out / "butterflies.png",
-                f"bitcell schematic at nominal models ({args.run}, snm_read and snm_hold)")
+                "bitcell schematic at tt, nominal models (snm_read, snm_hold)")
 
 
 if __name__ == "__main__":

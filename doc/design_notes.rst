@@ -422,9 +422,9 @@ precharge      MPEQ (equalizer)          0.4/0.13             shares the written
                                                               and fills the 2.0 um PCH_B budget
 sense_amp      MINL, MINR (input pair)   4/0.25, 2 fingers    5.5 mV of pair offset, and half the
                                                               channel charge that the bitlines lose at SAE
-sense_amp      MNL, MNR (NMOS latch)     4/0.35, 2 fingers    its offset reaches the input at 1.1 to
-                                                              1.6, so it is longer than the pair; its
-                                                              gate and drain are most of the SO load
+sense_amp      MNL, MNR (NMOS latch)     3/0.25, 2 fingers    its gate and drain are most of the SO
+                                                              load, so its size sets a read's energy
+                                                              (see keepalive's power below)
 sense_amp      MPL, MPR (PMOS latch)     1.5/0.25, 2 fingers  its offset reaches the input at about 0.4
 sense_amp      MTAIL                     0.6/0.13, 2 fingers  a weak tail lets the pair integrate longer
                                                               before the latch takes over
@@ -742,6 +742,10 @@ and more charge kicked onto the bitlines. The cost of the slower SA, at ss on th
 with the extracted column and the schematic periphery (``access --corner ss``): read access 3.108 ns against 2.999 ns, Q at 90 % 467.5 ps before
 SAE falls against 532.7 ps, split at SAE 171.3 mV. ``power`` at tt (same netlists) reads 0.2744 mW
 against 0.2713 mW, the longer latch's gate charge outweighing the smaller tail.
+
+Once keepalive's own power was counted the latch went back to L = 0.25 um and then to
+3 um, which brings the offset at ff to 11.66 mV (50 samples), so the stretch row is missed
+again (see the keep-alive controller on the kit's cells below).
 
 **The output pair was wider than its load.** MQP and MQN were 2/0.13 and 1/0.13 um for the
 10 fF on Q, with a 0.4/0.8 um set inversion to drive the 2 um gate. They are now 1.2/0.6 um
@@ -1481,3 +1485,135 @@ port.
 **Via pads on narrow source and drain pads.** A 0.29 um Metal1 pad on a 0.16 um device
 pad came to 0.086 um2, under M1.d. The pads of vias to a track are now 0.29 x 0.32 um,
 long along the pad.
+
+read-failure model
+==================
+
+``model/read_failure.py`` holds the equations and ``model/bench.py`` the testbench, one
+command bench (``model``) that lists the column and every block of a read. At each corner it
+makes its own simulations from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the column is
+the extracted one and ctrl, the decoders, segment control and dout are schematic.
+
+================  =============================================================  ==========
+Deck              What it gives the model                                        Analysis
+================  =============================================================  ==========
+``read.sp``       one read of word 15 from retention with SLEEP high: the time   tran
+                  from WL15 at 50 % to SAE at 50 %, the wordline's 10-90 %
+                  rise, the mean VVDD3 over that window, and the split of all
+                  16 columns at SAE
+``column.sp``     read current against line voltage (VDD to VDD - 0.6 V) and     dc, ac,
+                  wordline voltage, for a stored 0 and a stored 1, with row 15's  noise
+                  segment on the rail of the read; the line capacitance at
+                  VDD - 0.1 V by AC at 10 MHz; the differential noise of the
+                  floating lines under the precharge by .noise (sparse solver)
+``sample_N.sp``   20 samples on the mismatch twin of the corner's MOS section,    dc, tran
+                  seeds 1001 to 1020: row 15's read current at VDD - 0.1 V, and
+                  the offset by six bisected SAE decisions over +-40 mV at a
+                  common mode of VDD - 0.1 V, the lines held through 5 kOhm
+================  =============================================================  ==========
+
+The split follows from C dV/dt = -I(V, V_WL(t)) with the wordline a ramp of the read's own
+rise time, integrated from the foot of the ramp to SAE. The spread terms are the offset's
+sigma, the split times the read current's relative sigma, and the rms noise of the lines,
+added in quadrature. The offset's mean is kept apart, since it takes margin from one data
+value and gives it to the other. The kT/C term is an estimate from .noise of the precharged
+lines, because ngspice's devices are silent in transient.
+
+Hand runs of the testbench (``signoff sim signoff/linebuf.toml model``, extracted column):
+
+======  ========  =======  ======  ========  =======  ======  =====  ======  =====  ========
+Corner  WL to     rise     C_BL    I_read    model    column  error  offset  cell   p_fail
+        SAE (ps)  (ps)     (fF)    (uA)      (mV)     (mV)    (%)    (mV)    (mV)   (array)
+======  ========  =======  ======  ========  =======  ======  =====  ======  =====  ========
+tt      144.3     90.9     35.5    65.2      212.5    204.4   4.8    7.41    11.07  6.9e-55
+ff      97.0      75.5     35.3    92.9      207.8    201.5   3.9    7.71    7.95   6.4e-75
+======  ========  =======  ======  ========  =======  ======  =====  ======  =====  ========
+
+The kT/C term is 0.66 mV at tt and 0.72 mV at ff. Of the 35.5 fF on BL, 27.4 fF are the
+extracted wire capacitors and the rest the devices' junctions and the SA's gate. A testbench
+run takes 3.6 minutes at tt on one core, two of them for the whole-macro read.
+
+With the replica MIM at half its length (the planted fault ``replica_mim_half``, a hand run
+on a copy at sf) the read's split fell to 85.8 mV and the model's to 89.6 mV, an error of
+5.3 %, so the model follows a replica that fires early.
+
+Design failures
+---------------
+
+**A constant-current model missed by 31 %.** The first model took the read current with the
+wordline high and integrated it over the time from WL at 50 % to SAE, which gave 268 mV at tt
+against 204 mV. Only 144 ps separate the two edges at tt while the wordline takes 91 ps to
+rise, so the current is far below its final value for much of the window. The model now
+integrates over the wordline's ramp with the current tabled against both voltages, which
+brought the error to 4.8 %.
+
+**A mismatched cell settled on its metastable point.** An operating point with the
+wordline high found a solution with both storage nodes near 0.55 V in the second sample, which
+read 2.9 uA. The sample now sweeps the wordline up from 0 V, so the state that the
+``.nodeset`` gives holds at every step, and the testbench fails when the cell's split is
+under 80 % of its rail.
+
+**The bisection lost its bounds after each transient.** A vector made by ``let`` belongs to
+the plot of its analysis, so the search limits vanished once the first ``tran`` ran. They are
+now shell variables set with ``set``.
+
+keep-alive controller on the kit's cells
+========================================
+
+``make synth`` maps ``rtl/keepalive.sv`` onto sg13g2_stdcell with yosys (``rtl/keepalive.ys``,
+typical Liberty). Each counter's enable becomes the kit's clock gate sg13g2_lgcp_1 through the
+``clockgate`` pass, so a counter that holds its value takes no clock edge. The netlist has
+16 sg13g2_dfrbpq_1, 4 sg13g2_lgcp_1 and 63 gates, 1553 um2 of cells.
+``scripts/keepalive_spice.py`` types it as ``build/netlist/keepalive.spice`` on the kit's
+transistor netlists, and the power testbench simulates it in place of the co-simulation. The
+stock OpenROAD flow (``flow/keepalive.sh``) places and routes that same netlist.
+
+Verification
+------------
+
+==================  ===========================================================  ==========
+Testbench           What it does                                                 Result
+==================  ===========================================================  ==========
+keepalive_bench     ``tb/keepalive_tb.sv`` against a reference model of its own:  0 failures
+                    directed cases, then 20,000 cycles of seeded random stimulus
+                    (seed 2027), on the RTL and on the synthesised netlist with
+                    the kit's Verilog (zero delay); 21,106 checks a view
+keepalive_reset     ``tb/keepalive_reset.sv``: every input unknown, SLEEP raised,  0 unknown
+                    then 2000 seeded cycles; every output bit checked after each
+                    SLEEP edge, on every change and after every clock edge
+keepalive_flow      stock flow, slow (1.08 V, 125 C) and fast (1.32 V, -40 C)     0
+                    Liberty, 5 % derate, one corner loaded at a time              violations
+==================  ===========================================================  ==========
+
+With the gated netlist the flow gives a worst setup slack of 2.355 ns and a worst hold slack
+of 0.104 ns (``signoff sim signoff/linebuf.toml keepalive_flow``). The gate-level runs are zero
+delay, so they check function and reset only, and the flow's rows check timing. The planted
+fault ``keepalive_reload_off_by_one`` reloads HOLD - 1 and gives 2171 failures on each view.
+
+Design failures
+---------------
+
+**keepalive's own power took the macro over 0.3 mW.** On the kit's transistors the first
+netlist, with every flop clocked on every cycle, drew 47.2 uW and the power row read
+0.3228 mW at tt (``signoff sim signoff/linebuf.toml power --corner tt``). A clock-only run
+gave 31.8 uW for the 16 flops, so the clock was two thirds of it. Three attempts were made:
+
+1. A latch and an AND gate in the RTL gating each counter's clock. In a hand run of
+   keepalive alone on the power stimulus it drew 34.1 uW against 42.5 uW ungated, since the
+   four latches, their inverters and the AND gates run on every cycle (8.9 uW with no access).
+2. The kit's integrated clock gate, inserted by yosys, and no reload while a counter already
+   holds HOLD. The hand run gave 30.7 uW (15.8 uW in the flops, 10.2 uW in the four clock
+   gates, 4.7 uW in the rest) and the power row 0.3063 mW, keepalive 31.7 uW of it. This
+   is kept.
+3. The sense amplifier's NMOS latch back from 4/0.35 to 4/0.25 um, since its gate and drain
+   load SO and SOB on every read: 0.3013 mW, and the SA offset at ff 11.01 mV (50 samples).
+
+An analysis of what remains put keepalive at no less than about 24 uW with the kit's flops
+and clock gates (four gates on every cycle and nine gated edges of four flops a wake), so the
+rest had to come from the read. A fourth change narrowed the latch to 3/0.25 um, two 1.5 um
+fingers in the drawn column: the power row reads 0.2970 mW at tt (``signoff sim
+signoff/linebuf.toml power --corner tt``, extracted column), met, and the offset at ff is
+11.66 mV, so the stretch row ``sa_offset`` is missed by 1.66 mV. The binding power limit was
+put ahead of the stretch offset, since the read-failure model still finds the split 13.5
+times the total sigma at sf with these sizes (``signoff sim signoff/linebuf.toml model
+--corner sf``: 162.7 mV on the transistors, 12.5 mV of sigma, 2.5e-38 for the array).

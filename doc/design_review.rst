@@ -88,9 +88,10 @@ signoff/pending with their reason.
      - ``snm_read``: project row ``read_snm_waking``, met, smallest 124.6 mV at fs.
    * - The power row left out keepalive, which draws no current while co-simulated.
      - serious
-     - Its own power is measured from its synthesised netlist on the kit's standard cells and
-       added.
-     - pending: keepalive is not synthesised yet.
+     - The power testbench simulates keepalive's synthesised netlist on the kit's standard-cell
+       transistors, on a supply of its own that the total counts.
+     - ``power`` at tt: keepalive's share printed as ``power_keepalive_mw``; the figures and the
+       attempts to bring the total under 0.3 mW are in the design notes.
    * - Five corners of a 45-minute pattern bench exceed CI's budget.
      - serious
      - A budget in core-minutes, with the pattern bench as the critical path at 20
@@ -186,11 +187,25 @@ periphery, unless the row says otherwise, on 2026-12-24.
      - A longer wake delay, a stronger WEP driver and a longer write window in ctrl.
      - ``access``: wake margin 160.8 (ff) to 291.2 ps (sf), read access 3.088 ns at ss;
        ``second_edge``: no error at five corners.
-   * - The model's spread terms and SAE timing (findings 23 and 24), and the synthesised
-       keepalive (finding 26).
+   * - The model's spread terms would be zero (finding 23).
      - serious
-     - Part of the third stage.
-     - pending: the model and the synthesised keepalive are not built yet.
+     - The model testbench loads the mismatch twin of the corner's MOS section with seeds 1001
+       to 1020 of its own, bisects the offset in six decisions, prints each sigma, and fails on
+       a zero spread.
+     - ``model`` at tt: offset 7.41 mV, cell 11.07 mV, kT/C 0.66 mV; ``tests/test_read_failure.py``
+       fails a zero or missing spread.
+   * - The model never sees ctrl's SAE (finding 24).
+     - serious
+     - The wordline-to-SAE time and the transistors' split come from one read of word 15 from
+       retention of the whole macro in the model testbench; the line capacitance comes from an
+       AC run of the column.
+     - ``model`` at tt: 4.8 % from the transistors; with the planted ``replica_mim_half`` at sf
+       the read's split fell to 85.8 mV and the model's to 89.6 mV.
+   * - The synthesised keepalive netlist had no build step (finding 26).
+     - serious
+     - ``make synth``, under ``all``, runs yosys and ``scripts/keepalive_spice.py``.
+     - A clean clone's ``make test`` builds ``build/netlist/keepalive.v`` and ``.spice``, which
+       ``keepalive_bench``, ``keepalive_flow`` and ``power`` read.
 
 Findings of the first whole sign-off run
 ----------------------------------------

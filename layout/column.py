@@ -361,8 +361,9 @@ SOB_X = CELL_WIDTH - SO_X
 BLB_DRAIN_X = CELL_WIDTH - BL_DRAIN_X
 
 DRAIN_FINGERS = 1
-# the NMOS latch's threshold mismatch reaches the input at 1.1 to 1.6, so it is longer than the pair
-LATCH_N_LENGTH = 0.35
+# the NMOS latch's gate and drain are most of the SO load, so its size sets the energy of a read
+LATCH_N_LENGTH = 0.25
+LATCH_N_WIDTH = 1.5
 # a weaker tail lets the input pair integrate longer before the latch takes over
 TAIL_WIDTH = 0.6
 
@@ -408,7 +409,7 @@ y = ground_rail - 1.31 - 0.21
 # own side, whose coupling helps the decision, rather than beside the other drain
 latch = [((("BL_DRAIN", BLB_DRAIN_X), ("SOB", SOB_X), ("BL_DRAIN", BLB_DRAIN_X)), "SO", True),
          ((("BLB_DRAIN", BL_DRAIN_X), ("SO", SO_X), ("BLB_DRAIN", BL_DRAIN_X)), "SOB", False)]
-for metal, poly, x, middle in finger_stack("nmos", 2.0, LATCH_N_LENGTH, DRAIN_FINGERS, y, [latch[0], latch[1], latch[1], latch[0]], 0.865):
+for metal, poly, x, middle in finger_stack("nmos", LATCH_N_WIDTH, LATCH_N_LENGTH, DRAIN_FINGERS, y, [latch[0], latch[1], latch[1], latch[0]], 0.865):
     gate_track = 0.80 if x < CENTER else CELL_WIDTH - 0.80
     pen.box("m1", min(gate_track, x), middle - 0.13, max(gate_track, x), middle + 0.13)
     track("SO" if x < CENTER else "SOB", gate_track, middle)

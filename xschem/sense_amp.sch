@@ -45,13 +45,13 @@ C {lab_pin.sym} 320 -270 0 1 {name=l23 lab=SO}
 C {lab_pin.sym} 320 -300 0 1 {name=l24 lab=VDD}
 
 T {NMOS latch} -20 -130 0 0 0.3 0.3 {}
-T {4/0.35: its offset reaches the input at 1.1 to 1.6, so it is longer than the pair; its gate and drain are most of the SO and SOB load} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MNL l=0.35u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3/0.25: its gate and drain are most of the SO and SOB load and set the energy of a read, which the 0.3 mW power limit holds down} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MNL l=0.25u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 1 {name=l25 lab=SOB}
 C {lab_pin.sym} -20 -50 0 0 {name=l26 lab=SO}
 C {lab_pin.sym} 20 -20 0 1 {name=l27 lab=BL_DRAIN}
 C {lab_pin.sym} 20 -50 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -50 0 0 {name=MNR l=0.35u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -50 0 0 {name=MNR l=0.25u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -80 0 1 {name=l29 lab=SO}
 C {lab_pin.sym} 280 -50 0 0 {name=l30 lab=SOB}
 C {lab_pin.sym} 320 -20 0 1 {name=l31 lab=BLB_DRAIN}
@@ -79,8 +79,8 @@ C {lab_pin.sym} 620 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l44 lab=VSS}
 
 T {end dummies of the NMOS stacks, every terminal on VSS} 880 -130 0 0 0.3 0.3 {}
-T {one 2/0.35 finger above the pull-down latch and one 2/0.25 below the input pair} 880 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -50 0 0 {name=MDUM1 l=0.35u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one 2/0.25 finger above the pull-down latch and one below the input pair} 880 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -50 0 0 {name=MDUM1 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -80 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 880 -50 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 -20 0 1 {name=l52 lab=VSS}

@@ -17,7 +17,7 @@ for eight cycles after its last access. Only sg13_lv devices are used, over 1.08
  +--------v--------------------+                  +-------v-------+
  | ctrl: pulse-latch capture,  |                  | keepalive     |
  | lockout, ACT, PCH_B, WLEN,  |                  | (SystemVerilog|
- | replica-timed SAE, WEP,     |                  |  co-simulated)|
+ | replica-timed SAE, WEP,     |                  |  on stdcells) |
  | DW/DWB[15:0]                |                  +-------+-------+
  +-----+----------------+------+                          | AWAKE[3:0]
        | a_q[3:2], ACT  | a_q[1:0], ACT                   |
@@ -106,10 +106,15 @@ the lock gives them: tt 1.20 V 27 C; ss 1.08 V -40 C; ff 1.32 V 85 C; sf 1.08 V 
 1.08 V 85 C. SNM rows are mean minus 3 sigma of 100 mismatch samples, sa_offset the sigma of
 50, write_left and write_trip mean minus 3 sigma of 50.
 
-The power row counts the macro's supplies only, since keepalive is co-simulated without a
-supply current, so its own power is still to be added (listed in `signoff/pending`).
-The model, keepalive's benches and flow, the planted faults and the datasheet are not built
-yet, and the rows that wait for them are listed in `signoff/pending`.
+keepalive is co-simulated in Icarus in every transistor testbench but one. The power testbench
+simulates its synthesised netlist on the kit's standard-cell transistors instead, on a supply
+of its own that the power row counts. The read-failure model (`model/`) is one testbench that
+makes its own runs of the extracted column and of the whole macro at each corner. keepalive's
+own testbench, its reset test and the stock OpenROAD flow are the rows keepalive_bench,
+keepalive_reset, keepalive_route, keepalive_setup and keepalive_hold. Three planted faults in
+`signoff/linebuf.toml` (the replica MIM at half length, a header slice at twice its width, and
+keepalive reloading one short) and the layout fault in `signoff/column.toml` must each be caught
+by the sign-off. The datasheet is `doc/datasheet.md`.
 
 ## Running it
 
@@ -120,6 +125,9 @@ source:
 make pattern   # the whole macro writes, retains and reads the pattern at the typical corner
 make test      # builds everything, the column's GDS included, and runs the project's tests
 ```
+
+`make datasheet` reruns the model and SNM testbenches at tt and redraws the datasheet's curves
+in `doc/`.
 
 `make pattern` took 26 min 28 s (26.4 CPU minutes) on 2026-12-24 with other simulations
 sharing the machine, with the sense amplifier and ctrl from before their energy changes. In
@@ -137,24 +145,28 @@ The project needs `signoff`, the sign-off command installed on the machine: it r
 testbenches at every corner and holds each figure to the specification's limits. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`, which CI prints. It also needs ngspice 45 with the XSPICE code models and
-Icarus Verilog's libvvp for the keepalive co-simulation, xschem, Icarus Verilog, the IHP SG13G2
-PDK under `PDK_ROOT`, KLayout, and Python 3 with its venv module. `make` installs numpy,
-pytest and the klayout module at the versions in `requirements.txt` into `build/venv`, where
-the post scripts and the tests run.
+Icarus Verilog's libvvp for the keepalive co-simulation, xschem, Icarus Verilog, yosys with
+read_slang, OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 PDK under `PDK_ROOT`,
+KLayout, and Python 3 with its venv module. `make` installs numpy, pytest, the klayout module
+and matplotlib at the versions in `requirements.txt` into `build/venv`, where the post
+scripts, the model and the tests run.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells, hand-written xschem schematics, and the gate symbols that ctrl uses |
-| `spice/` | the column and the top level, typed out by `scripts/netlist_top.py` |
-| `rtl/` | keepalive and its co-simulation wrapper |
+| `spice/` | the column and the top level (linebuf, and linebuf_core without keepalive), typed out by `scripts/netlist_top.py` |
+| `rtl/` | keepalive, its co-simulation wrapper and its yosys script |
+| `tb/` | keepalive's self-checking testbench, its reset test and the script that runs both |
+| `flow/` | the stock OpenROAD flow for keepalive, its constraints and the script that reads its reports |
+| `model/` | the read-failure model and its testbench |
 | `benches/` | ngspice testbenches; `benches/stimulus/` is typed out by `scripts/stimulus.py` |
 | `post/` | measurement scripts that read what the testbenches write |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | the column's KLayout script, its PNG script and the project's own rule check (LU.b, wide-line spacing) |
 | `results/` | values.csv of the sign-off run that the README quotes, with its commit, date and command |
-| `doc/` | design notes, the design review table, the layout PNG |
+| `doc/` | the datasheet and its PNGs (`scripts/datasheet_plots.py`), design notes, the design review table |
 
 The column is simulated from its extraction, so it carries no estimated wire loads. The level
 above carries them as plain capacitors: 8 fF on each wordline and 10 fF on each control line

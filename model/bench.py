@@ -127,13 +127,13 @@ def includes(header, netlist):
     return f".include {header}\n.include {netlist}\n"
 
 
-def cell_state(instance, column, vdd):
-    """.nodeset of every cell of one column as the macro's start state, at the awake rail."""
+def cell_state(instance, column, vdd, card=".nodeset"):
+    """Every cell of one column as the macro's start state, at the awake rail."""
     lines = []
     for row in range(16):
         high = start_word(row) >> column & 1
         q, qb = (vdd, 0) if high else (0, vdd)
-        lines.append(f".nodeset v({instance}.xcell{row}_q)={q} v({instance}.xcell{row}_qb)={qb}")
+        lines.append(f"{card} v({instance}.xcell{row}_q)={q} v({instance}.xcell{row}_qb)={qb}")
     return "\n".join(lines)
 
 
@@ -159,11 +159,22 @@ def output_state(vdd):
     return "\n".join(lines) + "\n"
 
 
-def read_deck(header, netlist, vdd, vret):
+def macro_level(folder):
+    """The top level with the co-simulation's path resolved, which signoff does only for the
+    decks that it writes itself."""
+    text = (ROOT / "spice" / "linebuf.spice").read_text()
+    if "$ROOT/" not in text:
+        raise BenchError("spice/linebuf.spice names no co-simulation under $ROOT")
+    path = folder / "linebuf.spice"
+    path.write_text(text.replace("$ROOT/", f"{ROOT}/"))
+    return path
+
+
+def read_deck(header, netlist, macro, vdd, vret):
     columns = " ".join(f"v(xdut.BL{bit}) v(xdut.BLB{bit})" for bit in range(16))
     signals = f"v(CLK) v(xdut.WL{ROW}) v(xdut.SAE) v(xdut.VVDD3) v(xdut.HDR_B3) v(Q0) {columns}"
     return f"""linebuf model: one read of word 15 from retention, whole macro
-{includes(header, netlist)}.include {ROOT}/spice/linebuf.spice
+{includes(header, netlist)}.include {macro}
 .include {ROOT}/benches/pins.spice
 .include {ROOT}/benches/start_state.ic
 .param vdd={vdd} vret={vret}
@@ -250,9 +261,9 @@ echo "noise_total = $&onoise_total"
 
 
 def sample_deck(header, netlist, vdd, rail):
-    """One mismatched column: row 15's read current into BL held at VDD - 0.1 V, then the
-    amplifier's offset by bisection over +-40 mV at the specification's common mode of
-    VDD - 0.1 V, each decision one SAE pulse with the lines held through 5 kOhm."""
+    """One mismatched column: the amplifier's offset by bisection over +-40 mV at the
+    specification's common mode of VDD - 0.1 V, each decision one SAE pulse with the lines held
+    through 5 kOhm, then row 15's read current into BL held at VDD - 0.1 V."""
     common = vdd - 0.1
     limit = SEARCH_MV * 1e-3
     return f"""linebuf model: one mismatch sample of the extracted column
@@ -273,18 +284,9 @@ xsaep sae sae_in VDD VDD sg13_lv_pmos w=0.5625u l=0.13u ng=1 m=1
 csae sae 0 0.6f
 
 {column_ports("sample", "bl", "blb", "wl", "pch_b", "sae", "so", "sob")}
-{cell_state("xsample", 1, vdd)}
+{cell_state("xsample", 1, rail, ".ic")}
 
 .control
-* the wordline rises from a held state, since an operating point with it high can settle
-* on the cell's metastable point
-dc vwl 0 {vdd * (1 + 0.5 / WORDLINE_STEPS)} {vdd / WORDLINE_STEPS}
-let last = length(i(vbl)) - 1
-let read_current = -i(vbl)[last]
-let cell_split = v(xsample.xcell{ROW}_qb)[last] - v(xsample.xcell{ROW}_q)[last]
-echo "read_current = $&read_current"
-echo "cell_split = $&cell_split"
-
 alter vwl dc=0
 alter rbl = 5k
 alter rblb = 5k
@@ -321,6 +323,21 @@ repeat {DECISIONS}
 end
 let offset = ($lower + $upper) / 2
 echo "offset = $&offset"
+
+* the read current from a transient whose operating point holds the cell at its .ic state,
+* since an operating point with the wordline high can settle on a mismatched cell's metastable
+* point
+alter vwl dc={vdd}
+alter rbl = 1
+alter rblb = 1
+alter vbl dc = {common}
+alter vblb dc = {common}
+tran 10p 1n
+let last = length(i(vbl)) - 1
+let read_current = -i(vbl)[last]
+let cell_split = v(xsample.xcell{ROW}_qb)[last] - v(xsample.xcell{ROW}_q)[last]
+echo "read_current = $&read_current"
+echo "cell_split = $&cell_split"
 .endc
 .end
 """
@@ -377,7 +394,7 @@ def main():
     netlist = Path(netlist_path).read_text()
 
     # the whole macro's read
-    run(folder, "read.sp", read_deck(header_path, netlist_path, vdd, vret))
+    run(folder, "read.sp", read_deck(header_path, netlist_path, macro_level(folder), vdd, vret))
     read = read_measure(folder, vdd, vret)
 
     # nominal column

@@ -177,3 +177,11 @@ def test_a_short_sweep_fails(tmp_path):
 def test_a_missing_sweep_fails(tmp_path):
     with pytest.raises(bench.WaveError):
         bench.current_table(tmp_path, VDD)
+
+
+# the top level for the bench's own decks
+
+def test_the_co_simulation_path_is_resolved(tmp_path):
+    text = bench.macro_level(tmp_path).read_text()
+    assert "$ROOT" not in text
+    assert f'sim_args=["{ROOT}/build/rtl/keepalive_cosim.vvp"]' in text

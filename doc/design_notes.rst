@@ -1519,19 +1519,27 @@ added in quadrature. The offset's mean is kept apart, since it takes margin from
 value and gives it to the other. The kT/C term is an estimate from .noise of the precharged
 lines, because ngspice's devices are silent in transient.
 
-Hand runs of the testbench (``signoff sim signoff/linebuf.toml model``, extracted column):
+CI run at 9607d40 (extracted column):
 
 ======  ========  =======  ======  ========  =======  ======  =====  ======  =====  ========
 Corner  WL to     rise     C_BL    I_read    model    column  error  offset  cell   p_fail
         SAE (ps)  (ps)     (fF)    (uA)      (mV)     (mV)    (%)    (mV)    (mV)   (array)
 ======  ========  =======  ======  ========  =======  ======  =====  ======  =====  ========
-tt      144.3     90.9     35.5    65.2      212.5    204.4   4.8    7.41    11.07  6.9e-55
-ff      97.0      75.5     35.3    92.9      207.8    201.5   3.9    7.71    7.95   6.4e-75
+tt      144.1     90.9     35.3    65.2      212.9    204.6   4.9    6.49    9.04   3.5e-76
+ss      241.8     120.6    35.5    37.1      201.2    192.0   5.7    5.73    10.23  4.5e-62
+ff      96.8      75.5     35.2    92.9      208.2    201.6   4.1    7.44    11.16  1.6e-49
+sf      175.1     97.1     35.4    43.3      168.9    162.7   4.7    5.88    9.69   2.0e-46
+fs      181.0     115.9    35.4    52.3      214.4    205.2   5.3    6.97    9.60   3.1e-68
 ======  ========  =======  ======  ========  =======  ======  =====  ======  =====  ========
 
-The kT/C term is 0.66 mV at tt and 0.72 mV at ff. Of the 35.5 fF on BL, 27.4 fF are the
-extracted wire capacitors and the rest the devices' junctions and the SA's gate. A testbench
-run takes 3.6 minutes at tt on one core, two of them for the whole-macro read.
+The model reads 4 to 6 % above the transistors at every corner. It leaves out the BL-BLB
+coupling (0.55 fF of wire), which pulls the steady line down with the discharging one and
+would account for about 1.6 % of that. The offsets of the model's 20 bisected samples are lower than the 50
+samples of ``sa_offset`` (6.49 against 10.04 mV at tt, 5.88 against 8.99 mV at sf); the seeds,
+the count and the way the input is applied differ, and the cause was not isolated.
+The kT/C term is 0.58 to 0.72 mV. Of the 35.3 fF on BL at tt, 27.4 fF are the extracted wire
+capacitors and the rest the devices' junctions and the SA's gate. A testbench run takes about
+3 minutes a corner on one core, half of it for the whole-macro read.
 
 With the replica MIM at half its length (the planted fault ``replica_mim_half``, a hand run
 on a copy at sf) the read's split fell to 85.8 mV and the model's to 89.6 mV, an error of
@@ -1549,9 +1557,17 @@ brought the error to 4.8 %.
 
 **A mismatched cell settled on its metastable point.** An operating point with the
 wordline high found a solution with both storage nodes near 0.55 V in the second sample, which
-read 2.9 uA. The sample now sweeps the wordline up from 0 V, so the state that the
-``.nodeset`` gives holds at every step, and the testbench fails when the cell's split is
-under 80 % of its rail.
+read 2.9 uA. Sweeping the wordline up from 0 V from a ``.nodeset`` state was not enough: in
+the first CI run one sample at tt and one at fs still ended with a split of -19 and -85 mV.
+The read current now comes from a 1 ns transient whose operating point holds the cell at its
+``.ic`` state, and the testbench fails when the cell's split is under 80 % of its rail.
+
+**The whole-macro read ran without keepalive's logic.** The top level names the
+co-simulation as ``$ROOT/build/rtl/keepalive_cosim.vvp``, which signoff resolves only in the
+decks it writes. In the testbench's own deck d_cosim warned of mismatched input counts and
+ran with no logic, and in the first CI run the testbench at ss gave no value, its read
+unfinished.
+The testbench now writes a copy of the top level with the path resolved.
 
 **The bisection lost its bounds after each transient.** A vector made by ``let`` belongs to
 the plot of its analysis, so the search limits vanished once the first ``tran`` ran. They are

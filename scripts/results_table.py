@@ -21,7 +21,7 @@ def column_benches(data):
             text = (ROOT / bench["deck"]).read_text()
             if "column.spice" in text or "linebuf.spice" in text:
                 found.add(bench["name"])
-        elif bench.get("cell") == "column":
+        elif "column" in ([bench["cell"]] if isinstance(bench.get("cell"), str) else bench.get("cell", [])):
             found.add(bench["name"])
     return found
 

@@ -43,3 +43,9 @@ def test_garbled_value_fails(tmp_path):
     path = write(tmp_path, "row,where,value,unit,netlist\npower,tt,abc,mW,schematic\n")
     with pytest.raises(ValueError):
         results_table.values_of(path)
+
+
+@pytest.mark.parametrize("cell, held", [("column", True), (["ctrl", "column"], True), (["ctrl"], False), ("ctrl", False)])
+def test_a_command_bench_holds_the_column_when_its_cells_name_it(cell, held):
+    data = {"bench": [{"name": "model", "command": "true", "cell": cell}]}
+    assert (results_table.column_benches(data) == {"model"}) is held

@@ -41,7 +41,7 @@ for eight cycles after its last access. Only sg13_lv devices are used, over 1.08
 ## Results
 
 <!-- results: typed by scripts/results_table.py -->
-Figures from `.ci/run (make test, signoff run signoff/column.toml, signoff run signoff/linebuf.toml)` at commit 8e68bf7 on 2026-12-25 04:01 to 04:35 UTC, as committed in
+Figures from `.ci/run (make test, signoff run signoff/column.toml, signoff run signoff/linebuf.toml)` at commit 9607d40 on 2026-12-25 08:33 to 09:26 UTC, as committed in
 results/. The Netlist column gives signoff's word for each row's netlist, and adds
 "column extracted" where the row's testbench holds the drawn column, which signoff then
 simulates from its extraction while the other blocks stay schematic.
@@ -53,20 +53,20 @@ The specification's rows (signoff/linebuf.toml):
 | function_tt | >= 512 bits | 512 |  |  |  |  | schematic (column extracted) |
 | function_corners | >= 512 bits | 512 | 512 | 512 | 512 | 512 | schematic (column extracted) |
 | pattern_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic (column extracted) |
-| read_access | <= 4 ns | 2.128 | 3.107 | 1.669 | 2.505 | 2.763 | schematic (column extracted) |
-| wake_before_wordline | >= 0 ps | 203.3 | 243.5 | 182.3 | 336.9 | 274.7 | schematic (column extracted) |
+| read_access | <= 4 ns | 2.109 | 3.081 | 1.654 | 2.492 | 2.737 | schematic (column extracted) |
+| wake_before_wordline | >= 0 ps | 203.3 | 243.6 | 182.3 | 337.1 | 274.7 | schematic (column extracted) |
 | read_snm | >= 100 mV | 210.1 | 230.3 | 180.5 | 238.4 | 175.5 | schematic |
 | hold_snm | >= 80 mV | 216.1 | 218.4 | 216.2 | 264.1 | 181.3 | schematic |
 | retention_ratio | <= 45 % |  |  | 35.23 |  |  | schematic (column extracted) |
-| power | <= 0.3 mW | 0.2744 |  |  |  |  | schematic (column extracted) |
-| model_agreement | <= 15 % | not measured |  |  |  |  |  |
-| sa_offset (stretch) | <= 10 mV | 7.862 | 6.803 | 9.226 | 6.888 | 8.295 | schematic (column extracted) |
-| read_fail_probability (stretch) | <= 1e-06 | not measured |  |  |  |  |  |
-| keepalive_bench | <= 0 | not measured |  |  |  |  |  |
-| keepalive_reset | <= 0 | not measured |  |  |  |  |  |
-| keepalive_route | <= 0 | not measured |  |  |  |  |  |
-| keepalive_setup | >= 0 ns | not measured |  |  |  |  |  |
-| keepalive_hold | >= 0 ns | not measured |  |  |  |  |  |
+| power | <= 0.3 mW | 0.297 |  |  |  |  | schematic (column extracted) |
+| model_agreement | <= 15 % | 4.931 | 5.686 | 4.059 | 4.711 | 5.342 | schematic (column extracted) |
+| sa_offset (stretch) | <= 10 mV | 10.04 | 8.852 | 11.66 | 8.986 | 10.67 | schematic (column extracted) |
+| read_fail_probability (stretch) | <= 1e-06 | 3.462e-76 | 4.459e-62 | 1.552e-49 | 1.977e-46 | 3.139e-68 | schematic (column extracted) |
+| keepalive_bench | <= 0 | 0 |  |  |  |  | configured |
+| keepalive_reset | <= 0 | 0 |  |  |  |  | configured |
+| keepalive_route | <= 0 | 0 |  |  |  |  | configured |
+| keepalive_setup | >= 0 ns | 2.355 |  |  |  |  | configured |
+| keepalive_hold | >= 0 ns | 0.1039 |  |  |  |  | configured |
 
 The project's own rows (signoff/linebuf.toml):
 
@@ -75,27 +75,27 @@ The project's own rows (signoff/linebuf.toml):
 | retention_hold | >= 20 ns | 39.85 | 34.94 | 42.25 | 41.71 | 39.99 | schematic (column extracted) |
 | read_toggles | >= 16 bits | 16 | 16 | 16 | 16 | 16 | schematic (column extracted) |
 | access_read_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic (column extracted) |
-| sense_split | >= 100 mV | 209.5 | 171.3 | 221.7 | 155.1 | 205.6 | schematic (column extracted) |
+| sense_split | >= 100 mV | 209.7 | 172.8 | 221.6 | 154.6 | 205.6 | schematic (column extracted) |
 | cell_retention_split | <= 45 % |  |  | 41.62 |  |  | schematic |
-| retention_rails | <= 50 mV | 0.03124 | 1.761 | 0.5281 | 0.005842 | 0.4155 | schematic (column extracted) |
+| retention_rails | <= 50 mV | 0.03124 | 1.76 | 0.5281 | 0.005846 | 0.4155 | schematic (column extracted) |
 | read_snm_waking | >= 100 mV | 142.1 | 149.9 | 121.2 | 166.3 | 113.9 | schematic |
-| powerup_wordlines | <= 100 mV | 0.0001571 | 0.002172 | 0.006805 | 0.0003108 | 0.0009181 | schematic (column extracted) |
-| powerup_precharge | <= 100 mV | 0.0001369 | 1.367e-05 | 0.004645 | 8.429e-05 | 0.0002815 | schematic (column extracted) |
+| powerup_wordlines | <= 100 mV | 0.0001571 | 0.002173 | 0.006805 | 0.0003109 | 0.0009192 | schematic (column extracted) |
+| powerup_precharge | <= 100 mV | 0.0001369 | 1.387e-05 | 0.004645 | 8.444e-05 | 0.0002816 | schematic (column extracted) |
 | powerup_headers | >= 80 % | 100 | 100 | 99.99 | 100 | 100 | schematic (column extracted) |
 | powerup_sense | >= 80 % | 100 | 100 | 100 | 100 | 99.99 | schematic (column extracted) |
 | second_edge_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic (column extracted) |
 | second_edge_bits | >= 64 bits | 64 | 64 | 64 | 64 | 64 | schematic (column extracted) |
 | idle_headers | >= 90 % | 99.88 | 99.9 | 99.88 | 99.92 | 99.88 | schematic (column extracted) |
-| sense_hold | >= 150 ps | 484.2 | 467.5 | 474.1 | 443.9 | 625.6 | schematic (column extracted) |
-| macro_retention_current | <= 1.6 uA |  |  | 1.475 |  |  | schematic (column extracted) |
-| write_left | >= 30 % | 50.81 | 50.74 | 47.98 | 42.83 | 52.02 | schematic (column extracted) |
+| sense_hold | >= 150 ps | 507.9 | 493.4 | 486.5 | 463.3 | 653.2 | schematic (column extracted) |
+| macro_retention_current | <= 1.6 uA |  |  | 1.472 |  |  | schematic (column extracted) |
+| write_left | >= 30 % | 51.24 | 51.68 | 48.18 | 44.16 | 52.34 | schematic (column extracted) |
 | write_trip | >= 50 mV | 159.3 | 97.34 | 231.7 | 85.4 | 182.5 | schematic |
 
 The project's own rows (signoff/column.toml):
 
 | Row | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| bitline_split | >= 100 mV | 504.6 | 284.5 | 704 | 334.1 | 405.4 | layout (column extracted) |
+| bitline_split | >= 100 mV | 505.7 | 285 | 705.5 | 334.9 | 406.2 | layout (column extracted) |
 <!-- end of results -->
 
 The column is drawn by `layout/column.py` and signed off on its own by `signoff run
@@ -131,15 +131,19 @@ in `doc/`.
 
 `make pattern` took 26 min 28 s (26.4 CPU minutes) on 2026-12-24 with other simulations
 sharing the machine, with the sense amplifier and ctrl from before their energy changes. In
-the CI run quoted above, the pattern took 18.6 to 21.5 minutes a corner (tt 21.5, ff 21.3,
-sf 19.3, ss 18.7, fs 18.6, from its run folders' times), with the five corners and the other
-testbenches sharing 8 cores, so tt and ff are above the plan's aim of 20 core-minutes a
-corner.
+the CI run quoted above, the pattern took 16.8 to 19.1 minutes a corner (tt 19.1, ff 19.1,
+sf 18.1, ss 17.1, fs 16.8, from its run folders' times), with the five corners and the other
+testbenches sharing 8 cores.
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending` and its own wall time. On a clean clone at commit 8e68bf7
-it ran for 34 min 7 s on 8 cores and ended with exit code 0: SIGNOFF PASS for the column and
-SIGNOFF OPEN for linebuf, whose open rows are all in `signoff/pending`.
+`signoff/`, and prints `signoff/pending` and its own wall time. On a clean clone at commit 9607d40
+it ran for 52 min 18 s on 8 cores and ended with exit code 0 and SIGNOFF PASS for both the column
+and linebuf. Of that, linebuf's rows took 33 minutes and its three planted faults 19 minutes,
+most of it the access testbench rerun at five corners for the replica fault. The rows
+model_agreement and read_fail_probability are the read-failure model's figures against the
+extracted column. The stretch row sa_offset is missed at tt, ff and fs, because the sense
+amplifier's NMOS latch is sized for the power limit; it is listed in `signoff/pending` with the
+crossings that were not rerun after the latest sense-amplifier changes.
 
 The project needs `signoff`, the sign-off command installed on the machine: it runs the
 testbenches at every corner and holds each figure to the specification's limits. Only a last

@@ -34,7 +34,7 @@ with VRET at 0.65 V. "CI run" is `.ci/run` on a clean clone, whose figures are c
 
 ## Access cycle
 
-A CLK rise with CE high is captured by edge-triggered flops, which start a self-timed cycle
+A CLK rise with CE high is captured by pulse latches, which start a self-timed cycle
 that ends before the next edge at 100 MHz. The segment select turns its retention PMOS off and
 then its header on. The precharge is released, the wordline of the addressed row opens, and
 the cell discharges one bitline. The sense enable (SAE) comes from a replica of the cell's read
@@ -56,19 +56,19 @@ VDD, and Q0 rises after SAE.
 
 ### Timing
 
-CI run at 8e68bf7, access testbench, extracted column and schematic periphery. Access time
+CI run at 9607d40, access testbench, extracted column and schematic periphery. Access time
 runs from CLK at 50 % to the last Q bit within 10 % of its rail, reading a segment held in
 retention while Q holds the inverse word, the worse of SLEEP high and low.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
-| Read access from retention (ns) | 2.128 | 3.107 | 1.669 | 2.505 | 2.763 | <= 4.0 |
-| VVDD at 90 % before the wordline at 50 % (ps) | 203.3 | 243.5 | 182.3 | 336.9 | 274.7 | >= 0 |
-| Bitline split when SAE rises (mV) | 209.5 | 171.3 | 221.7 | 155.1 | 205.6 | |
-| Q settled before SAE falls (ps) | 484.2 | 467.5 | 474.1 | 443.9 | 625.6 | |
+| Read access from retention (ns) | 2.109 | 3.081 | 1.654 | 2.492 | 2.737 | <= 4.0 |
+| VVDD at 90 % before the wordline at 50 % (ps) | 203.3 | 243.6 | 182.3 | 337.1 | 274.7 | >= 0 |
+| Bitline split when SAE rises (mV) | 209.7 | 172.8 | 221.6 | 154.6 | 205.6 | |
+| Q settled before SAE falls (ps) | 507.9 | 493.4 | 486.5 | 463.3 | 653.2 | |
 
 The cycle time is 10 ns (100 MHz), at which the pattern testbench writes and reads 512 bits
-through retention with no error at all five corners (CI run at 8e68bf7). A runt second CLK
+through retention with no error at all five corners (CI run at 9607d40). A runt second CLK
 rise 0.8 ns into an access leaves the array and Q as after one access (second_edge testbench,
 64 bits at five corners).
 
@@ -85,9 +85,11 @@ clears the keep-alive counters, so every header turns off and the four rails set
 within 50 mV. VRET must then sink the charge of the rails that go to sleep: 1.17 pC with a
 0.54 mA peak at tt and 1.44 pC with a 0.84 mA peak at ff when four awake segments go to sleep
 together, through the 100 Ohm source impedance of the testbenches (leak testbench, CI run at
-8e68bf7). A regulator that only sources current cannot hold VRET.
+9607d40). A regulator that only sources current cannot hold VRET.
 
 On wake-up SLEEP falls and each access wakes its own segment within the same cycle. The
+release of SLEEP is timed against CLK like CE (keep-alive flow, input delays of 0 to 3 ns
+after the CLK rise at 100 MHz), so SLEEP must not fall close to a CLK rise. The
 keep-alive controller then holds that segment awake for eight rising CLK edges after its last
 access, so accesses close together do not pay the wake energy again. With SLEEP low and the
 clock stopped, the counters freeze and the segments awake at that moment stay awake.
@@ -95,18 +97,21 @@ clock stopped, the counters freeze and the segments awake at that moment stay aw
 ## Power and leakage
 
 Power at 100 MHz with SLEEP low, alternating reads and writes of a word and its inverse, and
-10 fF on each Q: 0.2744 mW at tt for VDD, VDDA and VRET (CI run at 8e68bf7, power testbench,
-extracted column, keep-alive controller co-simulated and not counted). The limit is 0.3 mW.
+10 fF on each Q: 0.2970 mW at tt for VDD, VDDA, VRET and the keep-alive controller (CI run at
+9607d40, power testbench, extracted column, keep-alive controller synthesised and simulated on
+the kit's standard-cell transistors). The controller takes 0.0318 mW of it, and its counters
+are clock-gated, so a segment that is neither accessed nor counting down takes no clock edge.
+The limit is 0.3 mW.
 
 Supply currents with the clock stopped, the array holding a checkerboard (leak testbench, CI
-run at 8e68bf7, extracted column):
+run at 9607d40, extracted column, keep-alive controller co-simulated and not counted):
 
 | Supply (uA) | tt awake | tt retention | ff awake | ff retention |
 |---|---|---|---|---|
-| VDD (bitlines and periphery) | 0.155 | 0.091 | 1.312 | 1.298 |
+| VDD (bitlines and periphery) | 0.150 | 0.089 | 1.306 | 1.296 |
 | VDDA (headers and n-wells) | 0.008 | 0.0003 | 0.500 | 0.029 |
 | VRET | -0.0001 | 0.002 | -0.010 | 0.147 |
-| Total | 0.163 | 0.094 | 1.802 | 1.475 |
+| Total | 0.158 | 0.091 | 1.796 | 1.472 |
 
 The retention ratio, the VDDA plus VRET current in retention over the same sum awake, is
 35.2 % at ff against a limit of 45 %. Most of the total in retention is drawn from VDD by the
@@ -115,16 +120,20 @@ precharged bitlines and the periphery, which the segmented supply does not reach
 ## Margins over corners and mismatch
 
 Mean minus 3 sigma over fixed-seed mismatch samples unless noted. SNM and write trip are from
-the bitcell schematic, the others from the extracted column. CI run at 8e68bf7.
+the bitcell schematic, the others from the extracted column. CI run at 9607d40.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
 | Read SNM at 1.08 V, 100 samples (mV) | 210.1 | 230.3 | 180.5 | 238.4 | 175.5 | >= 100 |
 | Read SNM, cell rail at 90 % of 1.08 V (mV) | 142.1 | 149.9 | 121.2 | 166.3 | 113.9 | |
 | Hold SNM at 0.65 V, 100 samples (mV) | 216.1 | 218.4 | 216.2 | 264.1 | 181.3 | >= 80 |
-| Write window left after the far cell flips, 50 samples (%) | 50.8 | 50.7 | 48.0 | 42.8 | 52.0 | |
+| Write window left after the far cell flips, 50 samples (%) | 51.2 | 51.7 | 48.2 | 44.2 | 52.3 | |
 | Static write trip, 50 samples (mV) | 159.3 | 97.3 | 231.7 | 85.4 | 182.5 | |
-| Sense amplifier offset sigma, 50 samples (mV) | 7.86 | 6.80 | 9.23 | 6.89 | 8.29 | <= 10 |
+| Sense amplifier offset sigma, 50 samples (mV) | 10.04 | 8.85 | 11.66 | 8.99 | 10.67 | <= 10 (stretch) |
+
+The sense amplifier's offset misses the stretch target of 10 mV at tt, ff and fs, because
+its NMOS latch is sized down to keep the power within 0.3 mW. The read-failure figures below
+count it.
 
 ![read and hold butterflies](butterflies.png)
 
@@ -141,17 +150,28 @@ taken from a read of the whole macro from retention. It combines the sense ampli
 the precharge leaves on the lines (an estimate from .noise, since ngspice's devices are silent
 in transient) into a failure probability per bit and for the 256-bit array.
 
-| Figure (signoff sim, model testbench) | tt | ff |
-|---|---|---|
-| Wordline 50 % to SAE 50 % (ps) | 144.3 | 97.0 |
-| Bitline capacitance, BL (fF) | 35.5 | 35.3 |
-| Read current at the start of the discharge (uA) | 65.2 | 92.9 |
-| Bitline split, model (mV) | 212.5 | 207.8 |
-| Bitline split, extracted column in the same read (mV) | 204.4 | 201.5 |
-| Model error (%) | 4.8 | 3.9 |
-| Offset sigma, cell sigma, kT/C (mV) | 7.41, 11.07, 0.66 | 7.71, 7.95, 0.72 |
-| Split over total sigma | 15.9 | 18.7 |
-| Read-failure probability of the array | 6.9e-55 | 6.4e-75 |
+CI run at 9607d40, model testbench, extracted column:
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Wordline 50 % to SAE 50 % (ps) | 144.1 | 241.8 | 96.8 | 175.1 | 181.0 |
+| Wordline 10-90 % rise (ps) | 90.9 | 120.6 | 75.5 | 97.1 | 115.9 |
+| Bitline capacitance, BL (fF) | 35.3 | 35.5 | 35.2 | 35.4 | 35.4 |
+| Read current, wordline and line at VDD (uA) | 65.2 | 37.1 | 92.9 | 43.3 | 52.3 |
+| Bitline split, model (mV) | 212.9 | 201.2 | 208.2 | 168.9 | 214.4 |
+| Bitline split, extracted column in the same read (mV) | 204.6 | 192.0 | 201.6 | 162.7 | 205.2 |
+| Model error (%) | 4.9 | 5.7 | 4.1 | 4.7 | 5.3 |
+| Offset mean and sigma (mV) | -4.1, 6.5 | -2.6, 5.7 | -5.1, 7.4 | -2.8, 5.9 | -3.7, 7.0 |
+| Cell-current sigma at the split (mV) | 9.0 | 10.2 | 11.2 | 9.7 | 9.6 |
+| kT/C noise (mV rms) | 0.66 | 0.58 | 0.72 | 0.58 | 0.72 |
+| Split over total sigma | 19.1 | 17.1 | 15.5 | 14.9 | 18.0 |
+| Read-failure probability of the array | 3.5e-76 | 4.5e-62 | 1.6e-49 | 2.0e-46 | 3.1e-68 |
+
+The offset sigma of the model's 20 bisected samples (seeds 1001 to 1020) reads lower than the
+50 samples of the sa_offset testbench (for example 6.5 against 10.0 mV at tt). The two differ
+in seeds, sample count and the way the input is applied (held lines against a slow ramp), and
+the cause of the gap was not isolated. With the sa_offset figures in its place the split
+would still be more than twelve times the total sigma at every corner (12.8 at sf).
 
 The limits are 15 % for the model's error and 1e-6 for the failure probability at the worst
 corner. The failure probability counts Gaussian tails only and says nothing of defects.
@@ -161,10 +181,10 @@ corner. The failure probability counts Gaussian tails only and says nothing of d
 ![column layout](column_layout.png)
 
 The column is the one drawn block: 16 bitcells, four header slices, the precharge, the sense
-amplifier and the write driver in 4.67 um by 110.83 um (517.6 um2), drawn by
+amplifier and the write driver in 4.67 um by 110.43 um (515.7 um2), drawn by
 `layout/column.py` from the kit's PCells. The sense amplifier's input pair and latch pairs are
 stacked in ABBA order with end dummies. Most of the column is drawn once and mirrored about
-its centre line, so BL and BLB carry 35.5 and 35.2 fF (model testbench, tt). It passes the kit's DRC deck with no violation and LVS
-against its schematic (`signoff run signoff/column.toml`, CI run at 8e68bf7). The 16 columns
-take 8281 um2. The periphery (control, decoders, segment control, output latches and the
+its centre line, so BL and BLB carry 35.3 and 35.0 fF (model testbench at tt, CI run at
+9607d40). It passes the kit's DRC deck with no violation and LVS against its schematic (`signoff run signoff/column.toml`, CI run at 9607d40). The 16 columns
+take 8251 um2. The periphery (control, decoders, segment control, output latches and the
 synthesised keep-alive controller) is not drawn, so the macro's area is not given.

@@ -259,3 +259,16 @@ sim signoff/linebuf.toml BENCH --corner C`` on the extracted column on 2026-12-2
        opposite MOS corner.
      - Table in the design notes: every row met; the wake margin at ss, 1.32 V, -40 C is
        70.8 ps, the smallest of all runs.
+   * - Power 0.3228 mW at tt once keepalive was simulated on the kit's standard cells, 47.2 uW
+       of it keepalive.
+     - serious
+     - The kit's clock gate on each keepalive counter (yosys ``clockgate``), and the sense
+       amplifier's NMOS latch at 3/0.25 um.
+     - ``power`` at tt in the CI run at 9607d40: 0.2970 mW, keepalive 0.0318 mW; the stretch
+       row ``sa_offset`` now reads 11.66 mV at ff (pending).
+   * - The model testbench's whole-macro read ran without keepalive's logic, and a mismatched
+       sample could settle on the cell's metastable point.
+     - moderate
+     - The testbench resolves the co-simulation's path in its own copy of the top level, and
+       takes each sample's read current from a transient held at the cell's ``.ic`` state.
+     - ``model`` at five corners in the CI run at 9607d40: every run valued, error 4.1 to 5.7 %.

@@ -8,7 +8,8 @@ runs in $SIGNOFF_DIR:
   column.sp      the extracted column at nominal models: read current against line voltage for
                  either data value, line capacitance by AC, and kT/C noise by .noise
   sample_N.sp    the column on the mismatch twin of the corner's MOS models with a seed of its
-                 own: one cell's read current by DC and the amplifier's offset by bisection
+                 own: the amplifier's offset by bisection and one cell's read current by a
+                 short transient
 """
 
 import math
@@ -39,6 +40,9 @@ SWEEP_DEPTH = 0.6
 LINE_STEP = 0.005
 WORDLINE_STEPS = 24
 
+
+# SO - SOB at the end of a decision's transient
+DECISION = "v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]"
 
 READ_SIGNALS = ["clk", "wl", "sae", "rail", "hdr_b", "q0"] + [f"{side}{bit}" for bit in range(16) for side in ("bl", "blb")]
 
@@ -299,12 +303,12 @@ set upper = {limit}
 alter vbl dc = {common} + $lower / 2
 alter vblb dc = {common} - $lower / 2
 tran 10p 1.5n
-let decided = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
+let decided = {DECISION}
 echo "decided_low = $&decided"
 alter vbl dc = {common} + $upper / 2
 alter vblb dc = {common} - $upper / 2
 tran 10p 1.5n
-let decided = v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]
+let decided = {DECISION}
 echo "decided_high = $&decided"
 set reference = "$&decided"
 
@@ -314,7 +318,7 @@ repeat {DECISIONS}
   alter vbl dc = {common} + $middle / 2
   alter vblb dc = {common} - $middle / 2
   tran 10p 1.5n
-  let decided = (v(so)[length(v(so)) - 1] - v(sob)[length(v(sob)) - 1]) * $reference
+  let decided = ({DECISION}) * $reference
   if decided > 0
     set upper = "$middle"
   else

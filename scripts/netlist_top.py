@@ -102,7 +102,7 @@ def start_check():
     for row in range(WORDS):
         cells = [f"xdut.xcolumn{bit}.xcell{row}" for bit in range(BITS)]
         lines.append(".save " + " ".join(f"v({cell}_q) v({cell}_qb)" for cell in cells))
-    # the uic start can lift CLK above 0.5 V for a few steps (keepalive's 16 clock pins do), so
+    # the uic start can lift CLK above 0.5 V for a few steps (keepalive's clock pins do), so
     # the search first waits for CLK to be low, then takes the first rise
     lines += ["", ".control", "let start = 0",
               "while v(CLK)[start] > 0.5 and start < length(v(CLK)) - 1", "  let start = start + 1", "end",

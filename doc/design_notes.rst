@@ -1601,13 +1601,30 @@ keepalive_flow      stock flow, slow (1.08 V, 125 C) and fast (1.32 V, -40 C)   
                     Liberty, 5 % derate, one corner loaded at a time              violations
 ==================  ===========================================================  ==========
 
-With the gated netlist the flow gives a worst setup slack of 2.355 ns and a worst hold slack
-of 0.104 ns (``signoff sim signoff/linebuf.toml keepalive_flow``). The gate-level runs are zero
-delay, so they check function and reset only, and the flow's rows check timing. The planted
-fault ``keepalive_reload_off_by_one`` reloads HOLD - 1 and gives 2171 failures on each view.
+The results column and the check counts are from ``signoff sim signoff/linebuf.toml
+keepalive_bench`` and ``keepalive_reset`` on 2026-12-25 and the CI run at 9607d40. With the
+gated netlist the flow gives a worst setup slack of 2.355 ns and a worst hold slack of
+0.104 ns (same CI run). The gate-level runs are zero delay, so they check function and reset
+only, and the flow's rows check timing. The planted fault ``keepalive_reload_off_by_one``
+reloads HOLD - 1. A hand run of the testbench on a patched copy, before the clock gates were
+added, gave 2171 failures on each view, and the CI run's faults check found it caught.
 
 Design failures
 ---------------
+
+**The start check read the start-up transient.** In the first power run with keepalive on
+transistors, the check of the array's start state stopped with a 73 % split. With ``uic``,
+keepalive's clock pins lifted CLK to 0.66 V at the first saved point, so the search for the
+first CLK rise stopped at once, inside the start-up transient. At the real first edge the
+array held 100.2 %. ``scripts/netlist_top.py`` now makes the check wait for CLK to be low
+before it takes the first rise.
+
+**The flow's copies did not match the kit.** The Liberty under the flow's ihp-sg13g2
+platform is an older revision than the kit's (footprint names and pin capacitance ranges
+differ), so ``flow/config.mk`` and the timing script read the kit's Liberty. A clean detailed
+route leaves an empty ``5_route_drc.rpt``, so ``flow/figures.py`` also requires the count to
+equal the router's own in ``5_2_route.json``. A warning from the timing script does not stop
+openroad, so the script fails on any warning line and on nets without parasitics.
 
 **keepalive's own power took the macro over 0.3 mW.** On the kit's transistors the first
 netlist, with every flop clocked on every cycle, drew 47.2 uW and the power row read

@@ -68,6 +68,10 @@ def linebuf(cosimulated=True):
     lines += [f"cwire_wl{row} WL{row} VSS 8f" for row in range(WORDS)]
     lines += [f"cwire_{net.lower()} {net} VSS 10f" for net in ("PCH_B", "SAE", "WEP", "WLEN")]
     lines += [f"cwire_hdr_b{segment} HDR_B{segment} VSS 10f" for segment in range(SEGMENTS)]
+    lines += [f"cwire_s{segment} S{segment} VSS 10f" for segment in range(SEGMENTS)]
+    lines += [f"cwire_r{row} R{row} VSS 10f" for row in range(ROWS_PER_SEGMENT)]
+    lines.append("cwire_act ACT VSS 10f")
+    lines += [f"cwire_{line.lower()}{bit} {line}{bit} VSS 5f" for bit in range(BITS) for line in ("DW", "DWB")]
     return "\n".join(lines + [".ends", ""])
 
 

@@ -12,15 +12,15 @@ STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 VENV := build/venv
 GDS := build/gds/column.gds
 
-.PHONY: all netlists rtl synth layout png venv test pattern rules datasheet clean
+.PHONY: all netlists rtl synth route layout png venv test pattern rules datasheet clean
 
-all: netlists rtl synth layout venv
+all: netlists rtl synth layout venv route
 
 netlists: $(NETLISTS)
 
 rtl: $(COSIM)
 
-synth: build/netlist/keepalive.v build/netlist/keepalive.spice
+synth: build/netlist/keepalive.v
 
 # the yosys script reads the typical Liberty from a fixed path in build
 build/netlist/keepalive.v: rtl/keepalive.sv rtl/keepalive.ys
@@ -28,9 +28,27 @@ build/netlist/keepalive.v: rtl/keepalive.sv rtl/keepalive.ys
 	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/rtl/typ.lib
 	yosys -q -l build/netlist/keepalive.log rtl/keepalive.ys
 
-# the power testbench simulates keepalive on the kit's standard-cell transistors
-build/netlist/keepalive.spice: build/netlist/keepalive.v scripts/keepalive_spice.py
-	$(PYTHON) scripts/keepalive_spice.py $< $@
+# the stock flow places and routes that netlist. The power testbench simulates the routed block on
+# the kit's standard-cell transistors, and the co-simulation's output delay is its clock to awake.
+FLOW := build/flow
+ROUTED := $(FLOW)/orfs/results/ihp-sg13g2/keepalive/base
+
+route: build/netlist/keepalive.spice build/netlist/keepalive_delay.spice
+
+$(FLOW)/figures.txt: build/netlist/keepalive.v $(wildcard flow/*.*) $(VENV)/installed
+	@rm -f $@ build/netlist/keepalive_delay.spice
+	@mkdir -p $(FLOW)
+	flow/keepalive.sh $(FLOW) build/netlist/keepalive_delay.spice >$@.part
+	@mv $@.part $@
+	@cat $@
+
+build/netlist/keepalive_delay.spice: $(FLOW)/figures.txt
+	@test -s $@ || { echo "flow/keepalive.sh wrote no $@"; exit 1; }
+	@touch $@
+
+build/netlist/keepalive.spice: $(FLOW)/figures.txt scripts/keepalive_spice.py scripts/keepalive_spice.tcl
+	$(PYTHON) scripts/keepalive_spice.py $(ROUTED)/6_final.v $(ROUTED)/6_final.spef $@ \
+		--ports "clk sleep ce seg_1 seg_0 awake_3 awake_2 awake_1 awake_0"
 
 # xschem needs a writable ~/.xschem, and runs started together can drop the netlist
 # unless undo is kept in memory

@@ -37,8 +37,8 @@ xpins clk_in ce_in we_in a3_in a2_in a1_in a0_in d15_in d14_in d13_in d12_in d11
 + d9_in d8_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in sleep_in
 + CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SLEEP VBENCH 0 macro_pins
 
-* macro, 10 fF on each output, with keepalive synthesised on the kit's standard cells in place
-* of its co-simulation, so that its power is counted
+* macro, 10 fF on each output, with keepalive as routed (the kit's standard-cell transistors and
+* its extracted wiring) in place of its co-simulation, so that its power is counted
 xdut CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 + Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 SLEEP AWAKE3 AWAKE2 AWAKE1 AWAKE0 VDD VDDA VRET 0 linebuf_core
 xkeepalive CLK SLEEP CE A3 A2 AWAKE3 AWAKE2 AWAKE1 AWAKE0 VDD_KEEPALIVE 0 keepalive

@@ -19,13 +19,21 @@ export SLOW_LIB_FILES = $(stdcell_lib)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(stdcell_lib)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES = $(stdcell_lib)/sg13g2_stdcell_typ_1p20V_25C.lib
 
+# a port that needs a buffer for its fanout gets one from repair_design
+export DONT_BUFFER_PORTS = 1
+
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
-# Liberty's fanout limit of 8 holds on the clock tree as well
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-export HOLD_SLACK_MARGIN = 0.1
+# the clock tree is the four clock gates: clk reaches them unbuffered and each drives its own
+# four flops, so CTS is told to build nothing
+export PRE_CTS_TCL = $(flow_dir)/cts.tcl
+
+# port budgets follow the built tree, so the SDC is read again before timing repair
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(flow_dir)/post_cts.tcl
+export KEEPALIVE_SDC = $(flow_dir)/constraint.sdc
+export HOLD_SLACK_MARGIN = 0
 export SETUP_SLACK_MARGIN = 0.1
 
 # the platform's tracks miss the cell grid, and on them with its layer adjustment routing took

@@ -50,10 +50,16 @@ def linebuf(cosimulated=True):
               for segment in range(SEGMENTS)]
 
     if cosimulated:
+        # the output delay is the routed block's clock to awake from its timing, the slow figure at
+        # 1.08 V (ss, sf, fs), the fast one at 1.32 V (ff) and the typical one at 1.2 V (tt)
+        delay = ("{vdd < 1.14 ? keepalive_clk_awake_slow : (vdd > 1.26 ? keepalive_clk_awake_fast"
+                 " : keepalive_clk_awake_typical)}")
         lines += ["", "* keep-alive controller, co-simulated",
+                  ".include $ROOT/build/netlist/keepalive_delay.spice",
                   ".model keepalive_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p",
                   ".model keepalive_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-                  ".model keepalive_logic d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/keepalive_cosim.vvp\"] delay=300p",
+                  ".model keepalive_logic d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/keepalive_cosim.vvp\"]"
+                  f" delay={delay}",
                   "akeepalive_in [CLK SLEEP CE A3 A2] [clock_d sleep_d enable_d segment1_d segment0_d] keepalive_in",
                   "akeepalive [clock_d sleep_d enable_d segment1_d segment0_d] [awake3_d awake2_d awake1_d awake0_d] keepalive_logic",
                   "akeepalive_out [awake3_d awake2_d awake1_d awake0_d] [AWAKE3 AWAKE2 AWAKE1 AWAKE0] keepalive_out"]

@@ -28,6 +28,9 @@ module keepalive_tb;
     int last_access [4] = '{NEVER, NEVER, NEVER, NEVER};
     int expiries = 0;
 
+    // accesses that land on the edge at which their segment would fall asleep
+    int expiry_accesses [4] = '{0, 0, 0, 0};
+
     function automatic logic [3:0] expected();
         logic [3:0] level;
         for (int s = 0; s < 4; s++)
@@ -37,8 +40,11 @@ module keepalive_tb;
 
     always @(posedge clk) begin
         edge_count++;
-        if (ce === 1'b1 && sleep === 1'b0)
+        if (ce === 1'b1 && sleep === 1'b0) begin
+            if (edge_count - last_access[seg] == HOLD)
+                expiry_accesses[seg]++;
             last_access[seg] = edge_count;
+        end
         for (int s = 0; s < 4; s++)
             if (!sleep && edge_count - last_access[s] == HOLD)
                 expiries++;
@@ -138,6 +144,15 @@ module keepalive_tb;
             idle(2);
         end
 
+        // an access in the cycle in which the segment would expire
+        for (int s = 0; s < 4; s++) begin
+            access(s);
+            idle(HOLD - 1);
+            access(s);
+            expect_hold(s, "expiry reload");
+            idle(2);
+        end
+
         // back-to-back accesses to one segment
         repeat (5) access(1);
         expect_hold(1, "back-to-back");
@@ -211,7 +226,17 @@ module keepalive_tb;
         idle(HOLD + 2);
 
         $display("random: %0d cycles, %0d accesses, %0d sleep edges, %0d expiries", RANDOM_CYCLES, accesses, sleep_edges, expiries);
-        $display("%s failures=%0d checks=%0d", failures == 0 ? "PASS" : "FAIL", failures, checks);
+
+        // coverage: every segment reloaded in its expiry cycle at least once
+        $display("expiry-cycle accesses by segment: %0d %0d %0d %0d",
+                 expiry_accesses[0], expiry_accesses[1], expiry_accesses[2], expiry_accesses[3]);
+        for (int s = 0; s < 4; s++)
+            if (expiry_accesses[s] == 0) begin
+                failures++;
+                $display("no access of segment %0d landed in its expiry cycle", s);
+            end
+        $display("%s failures=%0d checks=%0d expiry_accesses=%0d", failures == 0 ? "PASS" : "FAIL", failures, checks,
+                 expiry_accesses[0] + expiry_accesses[1] + expiry_accesses[2] + expiry_accesses[3]);
         $finish;
     end
 

@@ -1,6 +1,0 @@
-module small(a, y);
-  input a;
-  output y;
-  sg13g2_inv_1 _1_ (
-    .A(a),
-    .Y(y

@@ -76,10 +76,13 @@ cce ce vss 10f
 ca3 a3 vss 10f
 ca2 a2 vss 10f
 
-* keepalive in Icarus, 300 ps from clock edge to output as a synthesised counter bit
+* keepalive in Icarus, with the routed block's clock to awake at the corner's supply, as in the
+* top level
+.include $ROOT/build/netlist/keepalive_delay.spice
 .model keepalive_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 .model keepalive_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-.model keepalive_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/keepalive_cosim.vvp"] delay=300p
+.model keepalive_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/keepalive_cosim.vvp"]
++ delay={vdd < 1.14 ? keepalive_clk_awake_slow : (vdd > 1.26 ? keepalive_clk_awake_fast : keepalive_clk_awake_typical)}
 akeepalive_in [clk sleep ce a3 a2] [clock_d sleep_d enable_d segment1_d segment0_d] keepalive_in
 akeepalive [clock_d sleep_d enable_d segment1_d segment0_d] [awake3_d awake2_d awake1_d awake0_d] keepalive_logic
 akeepalive_out [awake3_d awake2_d awake1_d awake0_d] [awake3 awake2 awake1 awake0] keepalive_out

@@ -33,9 +33,10 @@ set_max_delay $awake_due -from [get_clocks clk] -to [get_ports {awake[*]}]
 # awake has no hold time, because segctl holds no state
 set_false_path -hold -to [get_ports {awake[*]}]
 
-# sleep is asynchronous, so its paths are bounded from the pin in place of a port budget, with no
-# removal check. A release close to a clock edge may lose that edge's reload, which only shortens
-# or lengthens a segment's hold, never an access. The bound is AWAKE's own deadline.
+# sleep is asynchronous, so its paths to awake and to the counters' clear are bounded from the
+# pin in place of a port budget, with no removal check. A release close to a clock edge may lose
+# that edge's reload, so the accessed segment may sleep right after its access, which its own
+# select still wakes. The bound is AWAKE's own deadline.
 set_input_delay -clock clk 0 [get_ports sleep]
 set_max_delay $awake_due -ignore_clock_latency -from [get_ports sleep]
 set_false_path -hold -from [get_ports sleep]

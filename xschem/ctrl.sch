@@ -528,8 +528,8 @@ C {lab_pin.sym} -1340 1470 0 0 {name=l222 lab=rep2_b}
 C {lab_pin.sym} -1260 1450 0 1 {name=l223 lab=wep_wb}
 C {lab_pin.sym} -1300 1410 0 0 {name=l224 lab=VDD}
 C {lab_pin.sym} -1300 1490 0 0 {name=l225 lab=VSS}
-C {gates/nor2.sym} -1150 1450 0 0 {name=xwep_n wn=0.6u wp=1.8u}
-T {NOR2, wp 1.8: stacked PMOS doubled} -1190 1495 0 0 0.15 0.15 {}
+C {gates/nor2.sym} -1150 1450 0 0 {name=xwep_n wn=0.6u wp=1.2u}
+T {NOR2, wp 1.2: stacked PMOS doubled for the 1.5/2.25 stage} -1190 1495 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1190 1440 0 0 {name=l226 lab=wep_wb}
 C {lab_pin.sym} -1190 1460 0 0 {name=l227 lab=we_b}
 C {lab_pin.sym} -1110 1450 0 1 {name=l228 lab=wep_n}
@@ -542,8 +542,8 @@ C {lab_pin.sym} -960 1450 0 1 {name=l232 lab=we1}
 C {lab_pin.sym} -1000 1410 0 0 {name=l233 lab=VDD}
 C {lab_pin.sym} -1000 1490 0 0 {name=l234 lab=VSS}
 T {16 write drivers} -890 1410 0 0 0.2 0.2 {}
-C {gates/inverter.sym} -850 1450 0 0 {name=xwep2 wn=5u wp=7.5u l=0.13u}
-T {5/7.5: WEP drives 16 write driver feet and their wire} -890 1495 0 0 0.15 0.15 {}
+C {gates/inverter.sym} -850 1450 0 0 {name=xwep2 wn=3.5u wp=5.25u l=0.13u}
+T {3.5/5.25: WEP drives 16 write driver feet and their wire} -890 1495 0 0 0.15 0.15 {}
 C {lab_pin.sym} -890 1450 0 0 {name=l235 lab=we1}
 C {lab_pin.sym} -810 1450 0 1 {name=l236 lab=WEP}
 C {lab_pin.sym} -850 1410 0 0 {name=l237 lab=VDD}

@@ -362,6 +362,13 @@ With the clock stopped, segment 0 stays awake until the next SLEEP, ten cycles a
 its access, where a running clock would have released it after eight. No AWAKE rises
 after the SLEEP pulse clears segment 3.
 
+The table was made with the earlier output delay of 300 ps at every corner. The
+co-simulation now delays AWAKE by the routed block's own CLK to AWAKE from its timing
+analysis (see the keep-alive controller on the kit's cells). A hand run of
+``benches/keepalive_cosim.sp`` at tt with that delay gives 934.5 ps from clock to AWAKE
+(851.9 ps from the analysis and 82.6 ps of the bridges' own edges), and AWAKE stays high
+for 8.00 cycles.
+
 Design failures
 ---------------
 
@@ -1258,6 +1265,103 @@ MIM (cap_bcs, 1.08 V, -40 C) SAE comes earliest: 145.2 mV of split at SAE, 2.969
 580.4 ps of sense hold and no read error. With the fast MOS corner and the largest MIM
 (cap_wcs, 1.32 V, 85 C) SAE comes latest: 269.7 mV, 1.627 ns, 539.2 ps and no read error.
 
+power of the macro as built
+===========================
+
+The power row counts every top-level wire and keepalive as routed. ``scripts/netlist_top.py``
+puts the floorplan's wire on every net across the columns: 8 fF on each wordline, 10 fF on
+PCH_B, SAE, WEP, WLEN, ACT and each HDR_B, S and R line, and 5 fF on each DW and DWB line.
+S, R, ACT, DW and DWB had none before. With those wires and the unplaced keepalive,
+``signoff sim signoff/linebuf.toml power --corner tt`` read 0.3066 mW against the
+specification's 0.3 mW and the 0.2970 mW of the lighter netlist. With keepalive as first
+routed (55.4 uW alone, see the keep-alive controller) it came to about 0.33 mW.
+
+Breakdown
+---------
+
+A copy of the power testbench had a zero-volt source in series with the supply of each group
+of blocks, of each group of ctrl's gates and of each kind of device in the 16 extracted columns
+(gate on PCH_B, on SAE or the sense amplifier's own nets, on WEP or the write driver's nets).
+Each is averaged over the testbench's 320 ns window at tt, with the wires above and the
+unplaced keepalive (0.3066 mW in all, at commit 7aa4c3e).
+
+==============================================  ==========
+Supply and group (uW)                           tt
+==============================================  ==========
+VDD, columns: precharge (written and read       63.2
+lines refilled)
+VDD, columns: sense amplifiers                  48.1
+VDD, columns: write drivers                     6.3
+VDD, ctrl: WEP gates and taper                  18.5
+VDD, ctrl: PCH_B gate and driver                14.9
+VDD, ctrl: SAE gates and taper                  14.4
+VDD, ctrl: run latch, busy and ACT              14.2
+VDD, ctrl: data and WE latches, DW and DWB      10.7
+VDD, ctrl: capture clock                        10.3
+VDD, ctrl: WLEN gates and taper                 9.1
+VDD, ctrl: SAE width, write hold, done delays   9.0
+VDD, ctrl: replica and write load               5.2
+VDD, ctrl: wake delay                           4.3
+VDD, ctrl: address latches                      1.3
+VDD, dout                                       14.8
+VDD, predecoders (S and R lines)                12.3
+VDD, wordline drivers                           7.7
+VDD, segment control                            1.8
+VDDA, headers and cells                         8.9
+VRET                                            0 (it sinks)
+keepalive, on its own supply                    31.8
+total                                           306.6
+==============================================  ==========
+
+Per access the precharge refills 0.85 pJ after a write, one line of each column from 0 V, and
+about 0.46 pJ after a read. In a read at tt (a copy of the power testbench saving column 0)
+the line that the cell discharges is at 1.04 V when SAE rises and falls to 0.56 V before the
+precharge returns, and the other line falls from 1.23 to 0.99 V. About 0.4 V of that on the
+low line is the cell, which goes on discharging until the wordline closes 170 ps after SAE,
+and the rest, on both lines, is the input pair's gate-to-channel charge, drawn from the
+floating lines as the tail turns on. The final stages of the line drivers (``xwep2``,
+``xpch3``, ``xsae3``, ``xact``) took 14.1, 12.0, 10.5 and 5.9 uW in a copy with each gate on a
+source of its own: most of ctrl's power is the charge of the lines that it drives across the
+columns, 83 fF for PCH_B, 146 fF for SAE and about 200 fF for WEP.
+
+Levers
+------
+
+Each lever was measured in a copy of the power testbench before it was built. The short
+copies average over 40 to 80 ns (two writes and two reads), which reads about 2 % above the
+whole window but ranks the levers alike. All are at tt on the extracted column.
+
+======================================================  ==========  =======================
+Lever                                                   change      state
+                                                        (uW)
+======================================================  ==========  =======================
+keepalive routed with no clock tree, no hold or port    -22 (on     built
+buffers (keepalive alone, 55.4 to 33.6 uW)              routed)
+wordline closed two gates sooner by a NOR2 on the       -4.9        not built (see below)
+replica output (whole window)
+WEP taper 3.5/5.25 um behind a 1.2 um NOR2 (short)      -2.4        built
+dout output pair 0.9/0.45 um, input inverters           -1.3        built
+0.45/0.3 um (short)
+bitline isolation switches in the sense amplifier,      -9.0        built
+0.6/0.13 um PMOS gated by SAE (short)
+precharge 0.6/0.6/0.3 um, sense amplifier resets        -2.1        built
+0.25/0.25/0.15 um (short)
+shared last-access register in keepalive (alone)        -2.5        not built (hold buffer)
+======================================================  ==========  =======================
+
+Design failures
+---------------
+
+**The early wordline close left no window on a read from retention.** Closing the wordline
+window from the replica output through a NOR2, two gates sooner than through ``rep_b`` and
+a NAND3, cut 4.9 uW, and in the power testbench the wordline fell 70 ps after SAE instead of
+170 ps with 8 mV more split. But the window then lasts the replica delay less one gate. In
+the access testbench's read of word 15 from retention with SLEEP high, the replica fired
+about 200 ps after the wake delay ended, the NOR2's slow rising output was cut off, and
+WL15 reached only 0.24 V at tt, and the testbench found no rise of WL15 there at any of the
+five corners (``signoff sim signoff/linebuf.toml access``, extracted column). The change was reverted, since a window shorter than the old one by two
+gates leaves no margin for a fast replica.
+
 layout rule check
 =================
 
@@ -1578,11 +1682,45 @@ keep-alive controller on the kit's cells
 
 ``make synth`` maps ``rtl/keepalive.sv`` onto sg13g2_stdcell with yosys (``rtl/keepalive.ys``,
 typical Liberty). Each counter's enable becomes the kit's clock gate sg13g2_lgcp_1 through the
-``clockgate`` pass, so a counter that holds its value takes no clock edge. The netlist has
-16 sg13g2_dfrbpq_1, 4 sg13g2_lgcp_1 and 63 gates, 1553 um2 of cells.
-``scripts/keepalive_spice.py`` types it as ``build/netlist/keepalive.spice`` on the kit's
-transistor netlists, and the power testbench simulates it in place of the co-simulation. The
-stock OpenROAD flow (``flow/keepalive.sh``) places and routes that same netlist.
+``clockgate`` pass, so a counter that holds its value takes no clock edge. ``make route``, under
+``all``, places and routes that netlist with the stock OpenROAD flow (``flow/keepalive.sh``)
+into ``build/flow`` and types the flow's final Verilog on the kit's transistor netlists
+(``scripts/keepalive_spice.py`` with yosys ``write_spice``). Each net's total capacitance
+from the flow's SPEF is added as a capacitor to ground, and the power testbench simulates
+this netlist, ``build/netlist/keepalive.spice``, in place of the co-simulation. The final
+Verilog holds no fill cell, and the flow places no tap or decap cell.
+
+The clock reaches the four clock gates unbuffered, and each gate drives its own four flops,
+so the flow is told to build no clock tree (``flow/cts.tcl``). The routed block has 100
+cells (16 flops, 4 clock gates, 77 gates and 3 buffers that split SLEEP's fanout of 20),
+1575 um2 at 37 % utilization and 230 fF of wiring, with no clock, hold or port buffer.
+
+Timing
+------
+
+AWAKE[s] feeds the asynchronous NOR of segctl and must rise before the select S[s] of the
+access falls, which ends the self-timed cycle. At ss, S falls 4.666 ns after CLK at the
+earliest (a copy of ``benches/access.sp`` at ss with S0 to S3 saved, extracted column, at
+commit 7aa4c3e), so ``flow/constraint.sdc`` bounds CLK to AWAKE by 4.166 ns. SLEEP is
+asynchronous and bounded from the pin by the same figure, with no removal check. CE and
+A[3:2] count from the mean clock arrival at the registers. ``flow/sta.tcl`` times each corner
+in a session of its own: slow with the SPEF's capacitance times 1.12, fast times 0.88, and
+typical at the extracted value.
+
+======================================  =======  =======  =======  =======
+Figure (routed, 5 % derate)             slow     typical  fast     bound
+======================================  =======  =======  =======  =======
+CLK to AWAKE (ns)                       1.358    0.852    0.560    4.166
+SLEEP to AWAKE (ns)                     0.776    0.486    0.315    4.166
+hold asked of CE and A[3:2] (ns)        0.25     0.16     0.11
+======================================  =======  =======  =======  =======
+
+Slow is the Liberty at 1.08 V and 125 C, typical 1.2 V and 25 C, fast 1.32 V and -40 C. The
+hold of CE and A[3:2] at the macro pins is the mean clock arrival at keepalive's registers.
+``make route`` writes the three CLK to AWAKE figures to ``build/netlist/keepalive_delay.spice``,
+and the co-simulation's output delay takes the slow figure at 1.08 V (ss, sf, fs), the typical
+one at 1.2 V and the fast one at 1.32 V, since a deck sees only its supply and temperature. A
+missing file stops the run.
 
 Verification
 ------------
@@ -1591,23 +1729,46 @@ Verification
 Testbench           What it does                                                 Result
 ==================  ===========================================================  ==========
 keepalive_bench     ``tb/keepalive_tb.sv`` against a reference model of its own:  0 failures
-                    directed cases, then 20,000 cycles of seeded random stimulus
-                    (seed 2027), on the RTL and on the synthesised netlist with
-                    the kit's Verilog (zero delay); 21,106 checks a view
+                    directed cases (one access in the exact expiry cycle of each
+                    segment among them), then 20,000 cycles of seeded random
+                    stimulus (seed 2027), on the RTL and on the synthesised
+                    netlist with the kit's Verilog (zero delay)
 keepalive_reset     ``tb/keepalive_reset.sv``: every input unknown, SLEEP raised,  0 unknown
                     then 2000 seeded cycles; every output bit checked after each
                     SLEEP edge, on every change and after every clock edge
-keepalive_flow      stock flow, slow (1.08 V, 125 C) and fast (1.32 V, -40 C)     0
-                    Liberty, 5 % derate, one corner loaded at a time              violations
+keepalive_flow      stock flow, then the three timing sessions above              0
+                                                                                 violations
 ==================  ===========================================================  ==========
 
-The results column and the check counts are from ``signoff sim signoff/linebuf.toml
-keepalive_bench`` and ``keepalive_reset`` on 2026-12-25 and the CI run at 9607d40. With the
-gated netlist the flow gives a worst setup slack of 2.355 ns and a worst hold slack of
-0.104 ns (same CI run). The gate-level runs are zero delay, so they check function and reset
-only, and the flow's rows check timing. The planted fault ``keepalive_reload_off_by_one``
-reloads HOLD - 1. A hand run of the testbench on a patched copy, before the clock gates were
-added, gave 2171 failures on each view, and the CI run's faults check found it caught.
+The testbench counts the accesses that land in the exact cycle a segment would expire and
+fails at zero. ``signoff sim signoff/linebuf.toml keepalive_bench`` gives 309 such accesses
+(77, 82, 75 and 75 by segment), and ``keepalive_flow`` a worst setup slack of 2.608 ns (slow,
+the SLEEP path) and a worst hold slack of 0.059 ns (fast). The gate-level runs are zero
+delay, so they check function and reset only, and the flow's rows check timing. The planted
+fault ``keepalive_reload_off_by_one`` reloads HOLD - 1. A hand run of the testbench on a
+patched copy gave 2171 failures on each view, and the directed expiry case failed for all four
+segments.
+
+Power
+-----
+
+Hand runs of keepalive alone on the power testbench's stimulus at tt, on the kit's
+transistors with the clock gates and flops on sources of their own:
+
+===========================================================  =======  ======  =====  =====
+Netlist                                                      total    clock   flops  rest
+                                                             (uW)     gates
+===========================================================  =======  ======  =====  =====
+synthesis netlist, unplaced                                  31.6
+routed, 15 clock, 8 hold and 10 port buffers, 307 fF         55.4     8.8     16.6   29.9
+routed, no clock tree, mean-arrival budgets, no port
+buffers, hold margin 0 (built)                               33.6     11.2    17.0   5.4
+shared last-access register and 3-bit tail counters
+(15 flops, 5 gates), not built                               31.1     12.0    14.1   4.9
+===========================================================  =======  ======  =====  =====
+
+A denser placement (density 0.8) gave 260 fF of wiring against 242 fF and was not simulated.
+At 55 % utilization the power grid did not fit the core (PDN-0185).
 
 Design failures
 ---------------
@@ -1628,25 +1789,29 @@ openroad, so the script fails on any warning line and on nets without parasitics
 
 **keepalive's own power took the macro over 0.3 mW.** On the kit's transistors the first
 netlist, with every flop clocked on every cycle, drew 47.2 uW and the power row read
-0.3228 mW at tt (``signoff sim signoff/linebuf.toml power --corner tt``). A clock-only run
-gave 31.8 uW for the 16 flops, so the clock was two thirds of it. Three attempts were made:
+0.3228 mW at tt. The kit's clock gate on each counter (yosys ``clockgate``) brought keepalive
+to 31.7 uW on its unplaced netlist and the row to 0.3063 mW, and the sense amplifier's NMOS
+latch went from 4/0.35 to 3/0.25 um for the rest (0.2970 mW, the offset at ff 11.66 mV).
 
-1. A latch and an AND gate in the RTL gating each counter's clock. In a hand run of
-   keepalive alone on the power stimulus it drew 34.1 uW against 42.5 uW ungated, since the
-   four latches, their inverters and the AND gates run on every cycle (8.9 uW with no access).
-2. The kit's integrated clock gate, inserted by yosys, and no reload while a counter already
-   holds HOLD. The hand run gave 30.7 uW (15.8 uW in the flops, 10.2 uW in the four clock
-   gates, 4.7 uW in the rest) and the power row 0.3063 mW, keepalive 31.7 uW of it. This
-   is kept.
-3. The sense amplifier's NMOS latch back from 4/0.35 to 4/0.25 um, since its gate and drain
-   load SO and SOB on every read: 0.3013 mW, and the SA offset at ff 11.01 mV (50 samples).
+**The routed block drew twice its synthesised power.** The flow built a clock tree of 15
+buffers, three of them ahead of every clock gate, added 8 hold buffers for a minimum input
+delay of 0 against the propagated clock, and buffered every port: 55.4 uW against 31.6 uW
+(hand runs above). The clock tree is now the four clock gates alone, the port budgets count
+from the mean clock arrival, and no port is buffered.
 
-An analysis of what remains put keepalive at no less than about 24 uW with the kit's flops
-and clock gates (four gates on every cycle and nine gated edges of four flops a wake), so the
-rest had to come from the read. A fourth change narrowed the latch to 3/0.25 um, two 1.5 um
-fingers in the drawn column: the power row reads 0.2970 mW at tt (``signoff sim
-signoff/linebuf.toml power --corner tt``, extracted column), met, and the offset at ff is
-11.66 mV, so the stretch row ``sa_offset`` is missed by 1.66 mV. The binding power limit was
-put ahead of the stretch offset, since the read-failure model still finds the split 13.5
-times the total sigma at sf with these sizes (``signoff sim signoff/linebuf.toml model
---corner sf``: 162.7 mV on the transistors, 12.5 mV of sigma, 2.5e-38 for the array).
+**The flow still added hold buffers.** With budgets from the mean clock arrival the flow
+still inserted 7 hold buffers, because the worst hold slack, 0.065 ns, was under its
+0.1 ns HOLD_SLACK_MARGIN. The margin is now 0, and ``flow/sta.tcl`` finds 0.059 ns at fast
+with no hold buffer.
+
+**A one-bit bus lost its index.** ``write_spice`` named a one-bit bus ``held`` while the SPEF
+named it ``held[0]``, so typing a routed candidate stopped on a net with no capacitance. Every
+bus is now split into NAME_INDEX nets before ``write_spice``, and the SPEF names are mapped the
+same way.
+
+**A shared register of the last access needed a hold buffer.** Replacing the 4-bit counters
+by a shared last-access register and 3-bit tail counters drew 31.1 uW against 33.6 uW routed.
+That register takes CE and A[3:2] through a single gate, and with 33 ps of spread between the
+gated clocks its hold slack at fast was -0.043, -0.024 and -0.006 ns in three codings, so the
+flow added one to three hold buffers. The counters stay, since their reload multiplexer gives
+0.059 ns with no buffer.

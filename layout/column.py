@@ -183,7 +183,9 @@ for segment, base in enumerate(header_base):
     label(f"VVDD{segment}", "m3", 0.05, base - 0.675, 0.25, base - 0.425)
     gate_contact(poly[0], base - 1.02)
     line(f"HDR_B{segment}", base - 1.02)
-pen.box("nwell", 0, header_base[-1] - 0.85, CELL_WIDTH, 0)
+# the well reaches down to the last header's own well, which would otherwise leave a notch
+# between abutted columns
+pen.box("nwell", 0, header_base[-1] - 1.01, CELL_WIDTH, 0)
 
 # supply and bitline tracks run to the top row
 tracks[("VDDA", 0.80, 0.2)].append(ARRAY_TOP - 0.2)
@@ -239,14 +241,14 @@ WELL_TOP = -11.65
 rail("VDD", "n", -12.21)
 
 for side in (pen, pen.mirrored()):
-    metal, poly = side.device("pmos", 0.15, -13.2, w="0.8u", l="0.13u", ng=1)
+    metal, poly = side.device("pmos", 0.15, -13.1, w="0.6u", l="0.13u", ng=1)
     side.box("m1", metal[1].left, metal[1].top - 0.01, metal[1].right, -12.19)
     side.box("poly", poly[0].left, -14.33, poly[0].right, poly[0].bottom + 0.01)
     side.contact(poly[0].center().x, -14.33)
 track("BL", 0.30, -12.8, 0.3)
 track("BLB", CELL_WIDTH - 0.30, -12.8, 0.3)
 
-metal, poly = pen.device("pmos", CENTER - 0.405, -14.0, w="0.4u", l="0.13u", ng=1)
+metal, poly = pen.device("pmos", CENTER - 0.405, -14.0, w="0.3u", l="0.13u", ng=1)
 pen.box("m1", 0.30, -13.88, metal[0].right, -13.72)
 pen.box("m1", metal[1].left, -13.88, CELL_WIDTH - 0.30, -13.72)
 track("BL", 0.30, -13.8, 0.3)
@@ -293,10 +295,14 @@ track("VDD", 3.10, -18.40, along_x=True)
 track("VDD", 1.25, -18.40, along_x=True)
 
 
-# sense amplifier resets on SAE
+# bitline isolation above the SAE line, sense amplifier resets below it
 
 SAE_X = 0.93
 BL_DRAIN_X, SO_X = 1.40, 1.90
+SAE_LINE = -19.73
+ISOLATION_Y = -19.48
+RESET_Y = SAE_LINE - 0.63
+LATCH_RAIL = RESET_Y - 0.61
 
 
 def both(net, x, y, mirror_net):
@@ -313,25 +319,40 @@ def sae_stack(side, y):
         side.box(metal, SAE_X - 0.15, y - 0.24, SAE_X + 0.15, y + 0.24)
 
 
-line("SAE", -19.61)
-sae_stack(pen, -19.61)
-sae_stack(pen.mirrored(), -19.61)
+def strip_via(side, net, x, y):
+    """Via from a turned device's strip onto a bitline track, with a pad no taller than the via needs."""
+    side.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    side.box("m1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+    tracks.setdefault((net, x if side is pen else CELL_WIDTH - x, 0.3), []).append((side.trans * pya.DPoint(x, y)).y)
+
+
+line("SAE", SAE_LINE)
+sae_stack(pen, SAE_LINE)
+sae_stack(pen.mirrored(), SAE_LINE)
+
+# each bitline track ends at its switch, and the gate line of its pair member goes on below in its place
+for side, outer, inner in ((pen, "BL", "IN_BL"), (pen.mirrored(), "BLB", "IN_BLB")):
+    metal, poly = side.device("pmos", 0.88, ISOLATION_Y, rotate=True, w="0.6u", l="0.13u", ng=1)
+    lower, upper = metal
+    strip_via(side, outer, 0.30, upper.center().y)
+    strip_via(side, inner, 0.30, lower.center().y)
+    gate = poly[0]
+    side.box("poly", gate.right - 0.01, gate.bottom, 1.265, gate.top)
+    side.box("poly", 1.135, SAE_LINE, 1.265, gate.top)
+    side.contact(1.20, SAE_LINE)
 
 for side in (pen, pen.mirrored()):
-    metal, poly = side.device("pmos", SO_X - 0.66, -20.27, w="0.35u", l="0.13u", ng=1)
-    side.box("poly", poly[0].left, poly[0].top - 0.01, poly[0].right, -19.61)
-    side.contact(poly[0].center().x, -19.61)
-    side.box("m1", metal[0].left, -20.75, metal[0].right, metal[0].top)
-both("SO", SO_X, -20.095, "SOB")
-pen.box("psd", 0, -20.1, CELL_WIDTH, -19.15)
-rail("VDD", "n", -20.97)
-
-metal, poly = pen.device("pmos", CENTER - 0.435, -21.67, w="0.2u", l="0.13u", ng=1)
-both("SO", SO_X, -21.52, "SOB")
-gate_contact(poly[0], -22.03)
-line("", -22.03)
-sae_stack(pen, -22.03)
-rail("VDD", "n", -22.75)
+    metal, poly = side.device("pmos", 0.25, RESET_Y, w="0.25u", l="0.13u", ng=1)
+    supply, output = metal
+    side.box("poly", poly[0].left, poly[0].top - 0.01, poly[0].right, SAE_LINE)
+    side.contact(poly[0].center().x, SAE_LINE)
+    side.box("m1", supply.left, LATCH_RAIL + 0.1, supply.right, supply.top)
+    side.box("m1", output.left, RESET_Y + 0.05, SO_X + 0.07, RESET_Y + 0.25)
+metal, poly = pen.device("pmos", CENTER - 0.435, RESET_Y, w="0.15u", l="0.13u", ng=1)
+both("SO", SO_X, RESET_Y + 0.15, "SOB")
+gate_contact(poly[0], SAE_LINE)
+pen.box("psd", 0, RESET_Y - 0.275, CELL_WIDTH, ISOLATION_Y + 0.81)
+rail("VDD", "n", LATCH_RAIL)
 
 
 # sense amplifier pairs: turned devices stacked as ABBA, left pair member gated from the left
@@ -369,7 +390,7 @@ TAIL_WIDTH = 0.6
 
 # pull-up latch, sources to side bars
 bars = []
-y = -23.2
+y = LATCH_RAIL - 0.45
 for metal, poly, x, middle in finger_stack("pmos", 0.75, 0.25, 1, y, [
         ((("VDD",), ("SOB", SOB_X)), "SO", True), ((("VDD",), ("SO", SO_X)), "SOB", False),
         ((("VDD",), ("SO", SO_X)), "SOB", False), ((("VDD",), ("SOB", SOB_X)), "SO", True)], 0.95):
@@ -382,11 +403,11 @@ for metal, poly, x, middle in finger_stack("pmos", 0.75, 0.25, 1, y, [
     pen.box("m1", min(gate_track, x), middle - 0.13, max(gate_track, x), middle + 0.13)
     track("SO" if left else "SOB", gate_track, middle)
 for bar in (1.30, CELL_WIDTH - 1.46):
-    pen.box("m1", bar, min(bottom for x, bottom in bars if x == bar), bar + 0.16, -22.50)
+    pen.box("m1", bar, min(bottom for x, bottom in bars if x == bar), bar + 0.16, LATCH_RAIL + 0.25)
 LATCH_P_BOTTOM = min(bottom for x, bottom in bars) - 0.07
 pen.box("nwell", 0, LATCH_P_BOTTOM - 0.31, CELL_WIDTH, WELL_TOP)
-label("SO", "m2", SO_X - 0.08, -23.6, SO_X + 0.08, -23.2)
-label("SOB", "m2", SOB_X - 0.08, -23.6, SOB_X + 0.08, -23.2)
+label("SO", "m2", SO_X - 0.08, LATCH_RAIL - 0.85, SO_X + 0.08, LATCH_RAIL - 0.45)
+label("SOB", "m2", SOB_X - 0.08, LATCH_RAIL - 0.85, SOB_X + 0.08, LATCH_RAIL - 0.45)
 
 
 def dummy(y, length=0.25):
@@ -425,9 +446,9 @@ y = joint - 0.45
 pair = [((("TAIL", SO_X, SOB_X), ("BL_DRAIN", BLB_DRAIN_X), ("TAIL", SO_X, SOB_X)), "BL", True),
         ((("TAIL", SO_X, SOB_X), ("BLB_DRAIN", BL_DRAIN_X), ("TAIL", SO_X, SOB_X)), "BLB", False)]
 for metal, poly, x, middle in finger_stack("nmos", 2.0, 0.25, DRAIN_FINGERS, y, [pair[0], pair[1], pair[1], pair[0]], 0.865):
-    bitline = 0.30 if x < CENTER else CELL_WIDTH - 0.30
-    pen.box("m1", min(bitline, x), middle - 0.13, max(bitline, x), middle + 0.13)
-    track("BL" if x < CENTER else "BLB", bitline, middle, 0.3)
+    gate_line = 0.30 if x < CENTER else CELL_WIDTH - 0.30
+    pen.box("m1", min(gate_line, x), middle - 0.13, max(gate_line, x), middle + 0.13)
+    track("IN_BL" if x < CENTER else "IN_BLB", gate_line, middle, 0.3)
     y = metal[0].bottom - 0.07
 metal, bar = dummy(y - 0.21 - 0.93)
 dummy_bottom = metal[0].bottom - 0.07
@@ -449,10 +470,10 @@ pen.box("poly", 1.3, bar_y - 0.1, poly[-1].right, bar_y + 0.1)
 pen.contact(1.3, bar_y)
 pen.box("m1", SAE_X, bar_y - 0.13, 1.3, bar_y + 0.13)
 sae_stack(pen, bar_y)
-pen.box("m4", SAE_X - 0.1, bar_y - 0.145, SAE_X + 0.1, -19.61 + 0.145)
+pen.box("m4", SAE_X - 0.1, bar_y - 0.145, SAE_X + 0.1, SAE_LINE + 0.145)
 
 # an idle mirror of the SAE drop, so SO, SOB, BL and BLB couple to SAE alike
-pen.mirrored().box("m4", SAE_X - 0.1, bar_y - 0.145, SAE_X + 0.1, -19.61 + 0.145)
+pen.mirrored().box("m4", SAE_X - 0.1, bar_y - 0.145, SAE_X + 0.1, SAE_LINE + 0.145)
 bottom_rail = tail_top - 1.3
 for source in (metal[0], metal[2]):
     pen.box("m1", source.left, bottom_rail + 0.1, source.right, source.bottom + 0.01)

@@ -13,19 +13,19 @@ C {iopin.sym} -400 -50 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -400 0 0 1 {name=p7 lab=VSS}
 
 T {output reset} -20 -650 0 0 0.3 0.3 {}
-T {0.35u on each output and a 0.2u equalizer. The input-pair drains get no reset, since its mismatch during the SAE edge set most of the extracted offset} -20 -450 0 0 0.2 0.2 {}
+T {0.25u on each output and a 0.15u equalizer restore SO and SOB within 1.5 ns of SAE low. The input-pair drains get no reset, since its mismatch during the SAE edge set most of the extracted offset} -20 -450 0 0 0.2 0.2 {}
 T {without the equalizer the offset read 7 mV off at ss after 1.5 ns of reset, from the last decision} -20 -425 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -550 0 0 {name=MRSOB l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -550 0 0 {name=MRSOB l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -580 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -550 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 20 -520 0 1 {name=l3 lab=SOB}
 C {lab_pin.sym} 20 -550 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -550 0 0 {name=MRSO l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -550 0 0 {name=MRSO l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -580 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 280 -550 0 0 {name=l6 lab=SAE}
 C {lab_pin.sym} 320 -520 0 1 {name=l7 lab=SO}
 C {lab_pin.sym} 320 -550 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -550 0 0 {name=MEQO l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -550 0 0 {name=MEQO l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -580 0 1 {name=l45 lab=SO}
 C {lab_pin.sym} 1180 -550 0 0 {name=l46 lab=SAE}
 C {lab_pin.sym} 1220 -520 0 1 {name=l47 lab=SOB}
@@ -57,16 +57,16 @@ C {lab_pin.sym} 280 -50 0 0 {name=l30 lab=SOB}
 C {lab_pin.sym} 320 -20 0 1 {name=l31 lab=BLB_DRAIN}
 C {lab_pin.sym} 320 -50 0 1 {name=l32 lab=VSS}
 
-T {input pair, BL on the SOB side} -20 120 0 0 0.3 0.3 {}
+T {input pair, IN_BL on the SOB side} -20 120 0 0 0.3 0.3 {}
 T {4/0.25 for 5.5 mV of pair offset. Its channel charge at SAE comes from the bitlines, so a smaller gate kicks them less} -20 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MINL l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l33 lab=BL_DRAIN}
-C {lab_pin.sym} -20 200 0 0 {name=l34 lab=BL}
+C {lab_pin.sym} -20 200 0 0 {name=l34 lab=IN_BL}
 C {lab_pin.sym} 20 230 0 1 {name=l35 lab=TAIL}
 C {lab_pin.sym} 20 200 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MINR l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l37 lab=BLB_DRAIN}
-C {lab_pin.sym} 280 200 0 0 {name=l38 lab=BLB}
+C {lab_pin.sym} 280 200 0 0 {name=l38 lab=IN_BLB}
 C {lab_pin.sym} 320 230 0 1 {name=l39 lab=TAIL}
 C {lab_pin.sym} 320 200 0 1 {name=l40 lab=VSS}
 
@@ -90,3 +90,17 @@ C {lab_pin.sym} 1120 -80 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 1080 -50 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1120 -20 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 1120 -50 0 1 {name=l57 lab=VSS}
+
+T {bitline isolation} 1580 -650 0 0 0.3 0.3 {}
+T {0.6/0.13, open while SAE is high, so the pair's gate charge at the tail edge comes off IN_BL and IN_BLB rather than the bitlines} 1580 -450 0 0 0.2 0.2 {}
+T {IN_BL lags BL: at SAE the pair sees about 70 % of the line's split, against 60 % with 0.3u. A wider switch loads SAE more} 1580 -425 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -550 0 0 {name=MISOL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -580 0 1 {name=l60 lab=BL}
+C {lab_pin.sym} 1580 -550 0 0 {name=l61 lab=SAE}
+C {lab_pin.sym} 1620 -520 0 1 {name=l62 lab=IN_BL}
+C {lab_pin.sym} 1620 -550 0 1 {name=l63 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 0 0 {name=MISOR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -580 0 1 {name=l64 lab=BLB}
+C {lab_pin.sym} 1880 -550 0 0 {name=l65 lab=SAE}
+C {lab_pin.sym} 1920 -520 0 1 {name=l66 lab=IN_BLB}
+C {lab_pin.sym} 1920 -550 0 1 {name=l67 lab=VDD}

@@ -483,6 +483,13 @@ rail("VSS", "p", bottom_rail)
 
 # tracks and the ports that only they carry
 
+# the outer member of each stack is gated at the stack's ends, and the inner member's gate track
+# is drawn as long, so the isolated inputs carry the same wire
+for left, right, x, width in (("IN_BL", "IN_BLB", 0.30, 0.3), ("SO", "SOB", 0.80, 0.2)):
+    ends = tracks[(left, x, width)] + tracks[(right, CELL_WIDTH - x, width)]
+    for key in ((left, x, width), (right, CELL_WIDTH - x, width)):
+        tracks[key] += [min(ends), max(ends)]
+
 for (net, x, width), points in tracks.items():
     Pen(top).box("m2", x - width / 2, min(points) - 0.145, x + width / 2, max(points) + 0.145)
 label("BL", "m2", 0.20, ARRAY_TOP - 1.0, 0.40, ARRAY_TOP - 0.5)

@@ -58,7 +58,7 @@ C {lab_pin.sym} 320 -20 0 1 {name=l31 lab=BLB_DRAIN}
 C {lab_pin.sym} 320 -50 0 1 {name=l32 lab=VSS}
 
 T {input pair, IN_BL on the SOB side} -20 120 0 0 0.3 0.3 {}
-T {4/0.25 for 5.5 mV of pair offset. Its channel charge at SAE comes from the bitlines, so a smaller gate kicks them less} -20 300 0 0 0.2 0.2 {}
+T {4/0.25 for 5.5 mV of pair offset. A smaller gate would draw less charge off IN_BL and IN_BLB at SAE} -20 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MINL l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l33 lab=BL_DRAIN}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=IN_BL}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1120 -50 0 1 {name=l57 lab=VSS}
 
 T {bitline isolation} 1580 -650 0 0 0.3 0.3 {}
 T {0.6/0.13, open while SAE is high, so the pair's gate charge at the tail edge comes off IN_BL and IN_BLB rather than the bitlines} 1580 -450 0 0 0.2 0.2 {}
-T {IN_BL lags BL: at SAE the pair sees about 70 % of the line's split, against 60 % with 0.3u. A wider switch loads SAE more} 1580 -425 0 0 0.2 0.2 {}
+T {IN_BL lags BL, so at the midpoint of SAE the pair sees about half of the line's split (113 of 227 mV at tt). A 0.3u switch lags more, and a wider one loads SAE} 1580 -425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -550 0 0 {name=MISOL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -580 0 1 {name=l60 lab=BL}
 C {lab_pin.sym} 1580 -550 0 0 {name=l61 lab=SAE}

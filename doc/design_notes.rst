@@ -420,34 +420,40 @@ while WEP is high, BL when DWB is high and BLB when DW is high, and a cross-coup
 pair on a header that conducts only inside WEP holds the other line high. dout turns the first SA
 output that falls into Q and holds Q between reads.
 
+Two PMOS switches gated by SAE (MISOL, MISOR) join BL and BLB to the input-pair gates IN_BL
+and IN_BLB while SAE is low. They open as SAE rises, so the charge that the input pair draws
+as the tail turns on comes off IN_BL and IN_BLB rather than off the floating bitlines, and the
+precharge has less to refill.
+
 =============  ========================  ===================  =========================================
 Block          Device                    W/L (um)             Reason
 =============  ========================  ===================  =========================================
-precharge      MPBL, MPBLB               0.8/0.13             a line written to 0 V back to 95 % of
-                                                              VDD in 0.33 ns at ss
-precharge      MPEQ (equalizer)          0.4/0.13             shares the written line's charge first,
-                                                              and fills the 2.0 um PCH_B budget
-sense_amp      MINL, MINR (input pair)   4/0.25, 2 fingers    5.5 mV of pair offset, and half the
-                                                              channel charge that the bitlines lose at SAE
+precharge      MPBL, MPBLB               0.6/0.13             a line written to 0 V back to 95 % of
+                                                              VDD in 0.65 ns at ss
+precharge      MPEQ (equalizer)          0.3/0.13             shares the written line's charge first
+sense_amp      MISOL, MISOR (isolation)  0.6/0.13             open while SAE is high, so the pair's gate
+                                                              charge stays off the bitlines
+sense_amp      MINL, MINR (input pair)   4/0.25, 2 fingers    5.5 mV of pair offset, and the charge that
+                                                              IN_BL and IN_BLB lose at SAE
 sense_amp      MNL, MNR (NMOS latch)     3/0.25, 2 fingers    its gate and drain are most of the SO
                                                               load, so its size sets a read's energy
                                                               (see keepalive's power below)
 sense_amp      MPL, MPR (PMOS latch)     1.5/0.25, 2 fingers  its offset reaches the input at about 0.4
 sense_amp      MTAIL                     0.6/0.13, 2 fingers  a weak tail lets the pair integrate longer
                                                               before the latch takes over
-sense_amp      MRSO, MRSOB               0.35/0.13            output reset
-sense_amp      MEQO (output equalizer)   0.2/0.13             clears the last decision during reset
+sense_amp      MRSO, MRSOB               0.25/0.13            output reset
+sense_amp      MEQO (output equalizer)   0.15/0.13            clears the last decision during reset
 write_driver   MDBL, MDBLB               0.8/0.13             the DW and DWB budgets
 write_driver   MFOOT                     1.2/0.13             the WEP budget in one shared device
 write_driver   MXBL, MXBLB               0.15/0.13            cross-coupled pair, holds the undriven line
 write_driver   MXEN                      0.4/0.13             header of the pair, on only inside WEP
 write_driver   MWEPP, MWEPN              0.3/0.13, 0.15/0.13  WEP inverter for the header
-dout           MSETP, MRESETP            0.6/0.13             input inverters, with a threshold below
-dout           MSETN, MRESETN            0.4/0.13             the dip of the losing SA output
+dout           MSETP, MRESETP            0.45/0.13            input inverters, with a threshold below
+dout           MSETN, MRESETN            0.3/0.13             the dip of the losing SA output
 dout           MSETBP                    0.25/0.13            skewed to pull the gate of MQP down
 dout           MSETBN                    0.5/0.13             fast
-dout           MQP                       1.2/0.13             drives the 10 fF on Q high
-dout           MQN                       0.6/0.13             drives the 10 fF on Q low
+dout           MQP                       0.9/0.13             drives the 10 fF on Q high
+dout           MQN                       0.45/0.13            drives the 10 fF on Q low
 dout           MKQP, MKQN                0.15/0.13            keeper, forward side
 dout           MKFP, MKFN                0.15/0.30            keeper, feedback side, overdriven by MQP
                                                               and MQN
@@ -460,14 +466,21 @@ AC run at 1.1 V with SAE low and the precharge off, on the column with the bitce
 ============  ============================================  ===============
 Net           Load                                          Budget
 ============  ============================================  ===============
-PCH_B         2.0 um PMOS                                   2.0 um
-SAE           1.2 um NMOS and 0.9 um PMOS                   1.2 and 1.2 um
+PCH_B         1.5 um PMOS                                   2.0 um
+SAE           0.6 um NMOS and 1.85 um PMOS                  1.2 and 1.2 um
 WEP           1.35 um NMOS and 0.3 um PMOS                  1.2 um
 DW, DWB       0.8 um NMOS each                              0.8 um
-SO, SOB       0.6 um PMOS and 0.4 um NMOS each (dout)
+SO, SOB       0.45 um PMOS and 0.3 um NMOS each (dout)
 BL, BLB       19.7 fF a line, 7.8 fF of it the SA input, with
-              the earlier 8/0.25 input pair
+              the earlier 8/0.25 input pair; 23.30 and 23.45 fF
+              of extracted wire in the drawn column
+IN_BL, IN_BLB 4.36 and 4.33 fF of extracted wire and the
+              input pair's gate
 ============  ============================================  ===============
+
+The SAE line carries 1.85 um of PMOS a column, over its 1.2 um budget, because the switches
+add 1.2 um. The power testbench counts it. The 19.7 fF AC figure for the bitline was not
+rerun.
 
 The WEP inverter of the header pair puts 0.15 um of NMOS and 0.3 um of PMOS on WEP beyond
 the 1.2 um budget. SAE must stay high until Q has settled, or the keeper finishes the
@@ -658,6 +671,46 @@ The mean offset is set by how SAE couples to the two halves. The SAE drop on Met
 the SO side only, with 0.26 fF to BL against 0.08 fF to BLB, and it moved the offset without
 mismatch to -5.7 mV. An idle mirror of the drop on the SOB side brought that figure to
 -2.1 mV.
+
+Bitline isolation on the extracted column
+-----------------------------------------
+
+The figures below come from ``signoff sim signoff/linebuf.toml access --corner tt``, ``power
+--corner tt`` and ``sa_offset --corner ff --samples 50`` (extracted column, schematic
+periphery, 2026-12-25), against the same tree with the earlier sense amplifier, precharge
+and column layout. The split at the pair's gates comes from a copy of the access testbench
+that also saves ``xdut.xcolumnN.xsense_in_bl`` and ``xsense_in_blb``.
+
+============================================  ==========  ==========
+Figure                                        before      isolated
+============================================  ==========  ==========
+power at tt (mW)                              0.3060      0.2942
+read access at tt (ns)                        2.143       2.174
+wake margin at tt (ps)                        169.8       172.4
+split at the lines when SAE rises, tt (mV)    202.9       227.1
+split at the pair's gates, worst column (mV)              113.4
+Q before SAE falls at tt (ps)                 469.2       447.6
+offset sigma at ff, 50 samples (mV)           11.66 [1]   6.55
+offset without mismatch, tt/ss/ff (mV)        -2.20/      +1.61/
+                                              -4.18/      -0.40/
+                                              -4.69       +1.53
+precharge restore to 95 % at ss (ps)          522         645
+============================================  ==========  ==========
+
+[1] From ``results/`` at 9607d40, not the same tree.
+
+The higher line now falls by 51 to 62 mV between SAE rising and falling, against about 240 mV
+before, and the line that the cell discharges ends at 0.69 to 0.71 V, against 0.56 V. IN_BL lags
+BL through the switch. At the midpoint of SAE the pair sees 50 to 53 % of the line's split
+(113.4 of 227.1 mV in the worst column), and 63 to 66 % at a tenth of SAE's swing. The pair's
+offset falls by about as much, because the isolated gates sink as the tail turns on and the
+pair integrates longer before the latch takes over, so the split over the offset sigma is about
+what it was. The 70 % that a first trial on an edited netlist gave kept the wire below the
+switch on BL, and in the drawing that wire belongs to IN_BL (4.4 fF, 2.2 fF of it beside the
+SO gate track). The access testbench's ``sense_split`` still measures at the lines, and the split
+at the gates is not yet a figure of any testbench (see the pending list). In a copy of
+``benches/sa_offset.sp`` at ss, SO and SOB were above 1.11 V at each of 47 SAE rises, so 1.5 ns
+of reset still clears the last decision.
 
 Design failures
 ---------------
@@ -1468,14 +1521,17 @@ the periphery follows from top to bottom:
 
 * the four header slices, one a row, each with its drain on its own segment track;
 * the write driver's pull-down half (MDBL, MDBLB, MFOOT and the WEP inverter's NMOS);
-* the VDD n-well with the precharge, the write driver's pull-up half, the sense amplifier's
-  output resets and equalizer, and the PMOS latch;
+* the VDD n-well with the precharge, the write driver's pull-up half, the two isolation
+  switches, the SAE line with the output resets and equalizer in one row under it, and the
+  PMOS latch;
 * the NMOS latch, the input pair and the tail.
 
-The column pitch is 4.35 um and the column is 110.83 um tall. PCell wells overhang the
-edges by 0.16 um, so the drawn box is 4.67 x 110.83 um (517.6 um2, signoff's
-column.area_um2, ``signoff run signoff/column.toml --only drc,lvs``), and 16 abutted
-columns take 69.6 x 110.83 um.
+The column pitch is 4.35 um and the column is 108.65 um tall. PCell wells overhang the
+edges by 0.16 um, so the drawn box is 4.67 x 108.65 um (507.4 um2, signoff's
+column.area_um2, ``signoff run signoff/column.toml``), and 16 abutted columns take 69.6 x
+108.65 um. Before the isolation switches the column was 110.43 um tall (515.7 um2). Moving
+the output equalizer into the reset row removed a second SAE line and one VDD rail, which
+more than paid for the switches' row.
 
 ==========  ========================================================================
 Layer       Use
@@ -1493,8 +1549,8 @@ Every port is labelled on metal in the top cell. WL, HDR_B, PCH_B, SAE, WEP, VDD
 and VSS run across the column, so the neighbours join. VDD is drawn in four rails and VSS
 in three, each across the column, and the configuration declares both as joined by the
 level above, where the rails are strapped at the array edge. Three abutted copies of the
-column were checked with the kit's deck in a throwaway GDS outside the repository, with
-no error.
+column (normal, mirrored, normal) were checked with the kit's ``run_drc.py`` (maximal rule
+set, no density) in a throwaway GDS outside the repository, with no error.
 
 Bitcell and bitlines
 --------------------
@@ -1506,11 +1562,14 @@ are placed mirrored, so over the column each storage node and each bitline sees 
 lines equally often. Every cell has its own substrate tie under the pull-downs and its own
 n-well tie on VDDA at the top.
 
-BL and BLB run straight on Metal2 from row 15 to the gates of the input pair. The
-precharge, write driver and sense amplifier devices hang on them in mirrored pairs. The
-WEP track beside BL has an idle copy beside BLB, since without it BL carried 1.55 fF to
-WEP against 0.04 fF on BLB. The extracted loads are 28.72 fF on BL and 28.34 fF on BLB
-(``signoff extract signoff/column.toml column``).
+BL and BLB run straight on Metal2 from row 15 to the isolation switches, and IN_BL and
+IN_BLB continue in the same tracks to the input pair. Each switch is a turned 0.6/0.13 um
+PMOS with the bitline on its upper strip, gated through a poly contact on the SAE line, and
+the BLB switch is its mirror image. The precharge, write driver and sense amplifier devices
+hang on the lines in mirrored pairs. The WEP track beside BL has an idle copy beside BLB,
+since without it BL carried 1.55 fF to WEP against 0.04 fF on BLB. The extracted wire is
+23.30 fF on BL, 23.45 fF on BLB, 4.36 fF on IN_BL and 4.33 fF on IN_BLB (``signoff extract
+signoff/column.toml column``, 27.35 and 27.14 fF on the lines before the switches).
 
 Matching in the sense amplifier
 -------------------------------
@@ -1526,12 +1585,15 @@ The SAE drop runs on Metal4 at the left, and an idle Metal4 copy of it, tied to 
 top only, runs at the right, so both halves couple to SAE alike. The NMOS latch and the input pair follow each other
 in one column of fingers, with a 2/0.25 dummy finger at each of its two outer ends and
 every terminal of the dummies on VSS. The dummies are in ``xschem/sense_amp.sch`` as MDUM1
-and MDUM2, and the LVS drops them on both sides as shorted devices.
+and MDUM2, and the LVS drops them on both sides as shorted devices. The inner members' gate
+tracks (IN_BLB, and SOB at the PMOS latch) are drawn as long as the outer members', so IN_BL
+and IN_BLB carry the same wire.
 
 Wells and ties
 --------------
 
-The array and the header slices sit in VDDA n-well, which ends 6.36 um below row 0. The
+The array and the header slices sit in VDDA n-well, which reaches down to the last header's
+PCell well, 6.52 um below row 0. The
 periphery PMOS sit in one VDD n-well that starts 5.34 um further down, beyond the 1.8 um
 that NW.b1 asks between wells of different nets. Substrate ties sit in every cell and in
 four rails across the periphery, so no N+ area is more than about 9 um from a tie (LU.b
@@ -1552,14 +1614,16 @@ Check or row       Limit           tt       ss       ff       sf       fs
 =================  ==============  =======  =======  =======  =======  =======
 DRC, kit deck      0 errors        0
 LVS                match           matched
-bitline_split      >= 100 mV       565.6    342.8    757.6    376.9    477.2
+bitline_split      >= 100 mV       539.4    309.8    741.4    356.0    440.5
 =================  ==============  =======  =======  =======  =======  =======
 
-The split grew from 497.9 mV (tt) and 304.1 mV (ss) when the input pair went from 8 to
-4 um, since the bitline carries less of the SA's gate.
+The run was made by hand with the isolation switches on 2026-12-25 (SIGNOFF PASS). Before
+the switches the CI run at 9607d40 gave 505.7, 285.0, 705.5, 334.9 and 406.2 mV. The split
+grew from 497.9 mV (tt) and 304.1 mV (ss) when the input pair went from 8 to 4 um, and again
+with the switches, since the bitline carries less of the SA's gate.
 
 Antenna and density rules were not run. The layout fault
-``tests/faults/bl_via_missing.patch`` drops the input pair's vias from BL and is caught
+``tests/faults/bl_via_missing.patch`` drops the input pair's vias from IN_BL and is caught
 by the LVS.
 
 The column's estimated wire capacitors (8 fF on each bitline and 2 fF on each VVDD) were
@@ -1585,6 +1649,25 @@ everything below it were moved 50 nm down.
 wordline to the last port of the column, which is WL0, since the port order runs WL15
 to WL0. It read a cell holding 1 and reported -589 mV. The wordline is now on the first
 port.
+
+**The first isolation row left pSD notches and a tie too close to the implant.** The pSD
+fill stopped 0.15 um under the reset row, above the PCells' own implant edges, which lie
+0.225 and 0.275 um under their active. That left notches under 0.31 um (pSD.b), and the
+rail's tie sat 0.025 um from the equalizer's implant, where pSD.d1 asks 0.03 um. The fill now
+reaches the lowest PCell edge and the rail is 0.06 um lower.
+
+**Abutted columns left an n-well notch under the last header.** The segment 3 header's PCell
+well reaches 0.16 um below the drawn VDDA well over x = 2.64 to 4.13 um, so two columns
+mirrored at the BLB edge left a 0.44 um gap against the 0.62 um of NW.b. A single column
+passes, so only the three-copy check found it, and the notch was there before the switches
+too. The drawn well now reaches the bottom of the PCell's well.
+
+**The ABBA stacks gave IN_BL more wire than IN_BLB.** The outer members take their gates at
+the stack ends, so the IN_BL track ran 1.14 um further down, and the SO gate track 1.14 um
+further up beside it: 4.36 fF on IN_BL against 4.05 fF on IN_BLB, and 2.23 fF to SO against
+2.04 fF to SOB. On a floating input such a difference counts about four times as much as on
+a bitline. The inner tracks are now drawn as long, giving 4.36 and 4.33 fF, and the offset
+without mismatch moved from -0.91/-2.89/-3.53 to +1.61/-0.40/+1.53 mV (tt/ss/ff).
 
 **Via pads on narrow source and drain pads.** A 0.29 um Metal1 pad on a 0.16 um device
 pad came to 0.086 um2, under M1.d. The pads of vias to a track are now 0.29 x 0.32 um,

@@ -97,9 +97,10 @@ xdout SO SOB Q VDD VSS dout
 cq Q VSS 10f
 
 * columns 1 to 15 as their segment 3 rows, header slice and periphery on lumped lines. The
-* capacitors are the drawn column's extracted wire on each net, couplings taken to VSS
-* (signoff extract of build/gds/column.gds): the rows of segments 0 to 2 only add pass-gate
-* junctions to BL and BLB.
+* capacitors are the drawn column's extracted wire on each net with its couplings taken to
+* VSS, from signoff's extraction of the column at commit 8b20db0, and must be taken again
+* when the column is redrawn. The rows of segments 0 to 2 would only add pass-gate junctions
+* to BL and BLB.
 .subckt column_share WL15 WL14 WL13 WL12 HDR_B3 VVDD3 PCH_B SAE WEP DW DWB VDD VDDA VSS
 xcell12 BL BLB WL12 VVDD3 VDDA VSS bitcell
 xcell13 BL BLB WL13 VVDD3 VDDA VSS bitcell
@@ -109,11 +110,11 @@ xheader3 HDR_B3 VVDD3 VDDA hdr_slice
 xprecharge BL BLB PCH_B VDD precharge
 xsense BL BLB SAE SO SOB VDD VSS sense_amp
 xwrite BL BLB DW DWB WEP VDD VSS write_driver
-cbl BL VSS 27.35f
-cblb BLB VSS 27.14f
-cso SO VSS 8.64f
-csob SOB VSS 8.62f
-csae SAE VSS 4.75f
+cbl BL VSS 23.30f
+cblb BLB VSS 23.45f
+cso SO VSS 8.33f
+csob SOB VSS 8.53f
+csae SAE VSS 4.25f
 cpch_b PCH_B VSS 1.44f
 cwep WEP VSS 5.86f
 cdw DW VSS 0.19f

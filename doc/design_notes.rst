@@ -1312,6 +1312,24 @@ falls short of the 150 ps that the plan aims at, because the decode and the word
 up with VDD while the header has to lift the rail further from 0.65 V at a low hole
 mobility, so the margin at this crossing sets the next wake-delay change.
 
+After the changes for the power row (the lighter WEP and dout drivers, the bitline isolation
+and the lighter precharge and resets), the testbenches of the changed blocks were run again at
+the three crossings, 2026-12-25, extracted column: ``sense_timing``, ``sa_offset`` with 20
+samples and ``write_margin`` with 10 (``signoff sim signoff/linebuf.toml BENCH --corner C --at
+vdd=V --at temp=T``) and ``column_read`` (``signoff/column.toml``).
+
+=====================  ==============  ===============  ===============  ===============
+Row                    Limit           ss 1.32 V -40 C  ff 1.08 V 85 C   tt 1.08 V 85 C
+=====================  ==============  ===============  ===============  ===============
+sense_timing_split     >= 100 mV       265.9            198.4            213.9
+sa_offset (stretch)    <= 10 mV        4.96             5.09             4.96
+write_left             >= 30 %         51.2             45.9             48.9
+bitline_split          >= 100 mV       577.6            485.7            391.3
+=====================  ==============  ===============  ===============  ===============
+
+The access, decode, one-cell leakage and SNM testbenches were not rerun at the crossings after
+these changes.
+
 The replica's MIM was run at its cap corner against the opposite MOS corner by copies of the
 ``access`` deck with the cornerCAP section edited. With the slow MOS corner and the smallest
 MIM (cap_bcs, 1.08 V, -40 C) SAE comes earliest: 145.2 mV of split at SAE, 2.969 ns of access,

@@ -272,3 +272,98 @@ sim signoff/linebuf.toml BENCH --corner C`` on the extracted column on 2026-12-2
      - The testbench resolves the co-simulation's path in its own copy of the top level, and
        takes each sample's read current from a transient held at the cell's ``.ic`` state.
      - ``model`` at five corners in the CI run at 9607d40: every run valued, error 4.1 to 5.7 %.
+
+Findings of the review of the landed column, model and keepalive
+----------------------------------------------------------------
+
+These cases came from a reading of the netlists of the landed design at 0332861 and a rerun of
+its figures. The results below come from ``signoff sim signoff/linebuf.toml BENCH --corner C``
+on the extracted column, 2026-12-25, unless the row names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run that shows it fixed
+   * - The power testbench counted keepalive's unplaced synthesis netlist. The routed block had
+       130 cells (15 clock buffers, 8 hold buffers, 10 port buffers) and 307 fF of wiring
+       (finding 29).
+     - serious
+     - ``make route``, under ``all``, places and routes keepalive and types the flow's final
+       Verilog with each net's SPEF capacitance, and the power testbench simulates it. The flow
+       builds no clock tree, adds no hold or port buffer, and the block has 100 cells and
+       230 fF of wiring.
+     - keepalive alone on the power stimulus at tt: 55.4 uW as first routed, 33.6 uW now;
+       ``power`` at tt prints keepalive's share, 0.0334 mW.
+   * - S[3:0], R[3:0], ACT and the 32 DW and DWB lines carried no wire (finding 30).
+     - serious
+     - ``scripts/netlist_top.py`` puts 10 fF on each S, R and ACT line and 5 fF on each DW and
+       DWB line.
+     - ``power`` at tt: 0.3066 mW with the wires and the unplaced keepalive, against 0.2970 mW
+       without them.
+   * - keepalive's constraints timed a SLEEP feed-through against invented port budgets and
+       left CLK to AWAKE, which must beat the fall of S, untimed (finding 31).
+     - serious
+     - ``flow/constraint.sdc`` bounds CLK to AWAKE by 4.166 ns, the earliest fall of S at ss
+       (4.666 ns) less 0.5 ns, bounds SLEEP to AWAKE from the pin as an asynchronous path,
+       and counts the port budgets from the mean clock arrival. ``flow/sta.tcl`` times slow
+       with the capacitance times 1.12 and fast times 0.88.
+     - ``keepalive_flow``: CLK to AWAKE 1.358 ns slow, 0.852 ns typical, 0.560 ns fast;
+       setup slack 2.608 ns, hold slack 0.059 ns, no violation.
+   * - The co-simulated AWAKE arrived 300 ps after CLK at every corner, 2 to 5 times sooner
+       than the routed block's (finding 32).
+     - moderate
+     - The co-simulation's output delay is the routed block's CLK to AWAKE from its timing,
+       written by ``make route``: slow at 1.08 V, typical at 1.2 V, fast at 1.32 V.
+     - ``access`` at ss, sf and ff with the slow and fast figures: wake margin 193.6, 294.1
+       and 159.9 ps, every row met.
+   * - The 'tool:' reason of the pending row ``rules_bench`` was broader than the tool, which
+       refuses a command bench with no cell only in a configuration of kind analog
+       (finding 38).
+     - process
+     - The LU.b and wide-line spacing figures are rows of ``signoff/linebuf.toml`` through the
+       command bench ``rules`` with no corner, and the pending row is gone.
+     - ``signoff sim signoff/linebuf.toml rules``: every spacing count 0, LU.b worst
+       7.10 um.
+   * - CI took 52 minutes, 16 of them the access testbench rerun at five corners for the
+       replica fault (finding 39).
+     - moderate
+     - The replica fault is caught by ``sense_timing``, a testbench of ctrl, decode and segment
+       control with the drawn column 0 and the other columns' share of every line, by its own
+       row ``sense_timing_split``.
+     - See the README for the closing CI run's wall time.
+   * - Figures in the documents were older than their runs (finding 41).
+     - low
+     - The README, the datasheet and these notes take their figures from the closing CI run
+       and name it, and every older figure says which run it comes from.
+     - The results tables of the README and ``results/``.
+   * - keepalive's testbench hit an access in the exact expiry cycle only by chance
+       (finding 42).
+     - low
+     - A directed access in the expiry cycle of each segment, and a count of such accesses
+       that fails the testbench at zero.
+     - ``keepalive_bench``: 309 expiry-cycle accesses (77, 82, 75 and 75 by segment), row
+       ``keepalive_expiry_coverage``.
+   * - The power budget of the plan did not close on its listed levers (finding 46).
+     - serious
+     - The binding 0.3 mW first, then 0.27 mW as the project row ``power_budget``. A breakdown
+       by block and supply, and every lever measured in a copy of the power testbench before
+       it was built (table in the design notes).
+     - ``power`` at tt: 0.2942 mW with bitline isolation in the sense amplifier, lighter
+       precharge, reset, WEP and dout drivers and the routed keepalive. ``power_budget`` is
+       missed and pending with that figure.
+   * - The power margin was spent twice, on the array's lines and on the sense amplifier's
+       offset (finding 50).
+     - serious
+     - ``power_budget`` is a gate once met and stays pending with its best figure until then.
+       The bitline isolation halved the sense amplifier's offset without a wider latch.
+     - ``sa_offset`` at ff, 50 samples: 6.55 mV (11.66 mV in the CI run at 9607d40).
+   * - The RC scaling cannot live in the SDC, and a deck sees only its supply and temperature
+       (finding 52).
+     - moderate
+     - The scaling is in ``flow/sta.tcl``, which writes a scaled SPEF for each corner, and the
+       co-simulation's delay is chosen by supply.
+     - ``keepalive_flow``: three timing sessions, each with its own SPEF.

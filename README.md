@@ -106,13 +106,16 @@ the lock gives them: tt 1.20 V 27 C; ss 1.08 V -40 C; ff 1.32 V 85 C; sf 1.08 V 
 1.08 V 85 C. SNM rows are mean minus 3 sigma of 100 mismatch samples, sa_offset the sigma of
 50, write_left and write_trip mean minus 3 sigma of 50.
 
-keepalive is co-simulated in Icarus in every transistor testbench but one. The power testbench
-simulates its synthesised netlist on the kit's standard-cell transistors instead, on a supply
-of its own that the power row counts. The read-failure model (`model/`) is one testbench that
+keepalive is co-simulated in Icarus in every transistor testbench but one, with AWAKE delayed
+by the routed block's own CLK to AWAKE from its timing analysis (slow at 1.08 V, typical at
+1.2 V, fast at 1.32 V). The power testbench simulates the routed block instead, the flow's
+final netlist on the kit's standard-cell transistors with each net's extracted capacitance, on
+a supply of its own that the power row counts. `make route`, under `all`, builds it. The read-failure model (`model/`) is one testbench that
 makes its own runs of the extracted column and of the whole macro at each corner. keepalive's
 own testbench, its reset test and the stock OpenROAD flow are the rows keepalive_bench,
 keepalive_reset, keepalive_route, keepalive_setup and keepalive_hold. Three planted faults in
-`signoff/linebuf.toml` (the replica MIM at half length, a header slice at twice its width, and
+`signoff/linebuf.toml` (the replica MIM at a third of its length, caught by the short
+sense_timing testbench of ctrl and one column, a header slice at twice its width, and
 keepalive reloading one short) and the layout fault in `signoff/column.toml` must each be caught
 by the sign-off. The datasheet is `doc/datasheet.md`.
 
@@ -173,7 +176,8 @@ scripts, the model and the tests run.
 | `doc/` | the datasheet and its PNGs (`scripts/datasheet_plots.py`), design notes, the design review table |
 
 The column is simulated from its extraction, so it carries no estimated wire loads. The level
-above carries them as plain capacitors: 8 fF on each wordline and 10 fF on each control line
-(PCH_B, SAE, WEP, WLEN, each HDR_B) across the columns. Junction areas and perimeters are left
+above carries them as plain capacitors: 8 fF on each wordline, 10 fF on each control line
+(PCH_B, SAE, WEP, WLEN, ACT, each HDR_B, S and R line) and 5 fF on each DW and DWB line across
+the columns. Junction areas and perimeters are left
 at zero in every schematic, so the kit's MOS subcircuits compute them from the width and the
 number of fingers.

@@ -38,14 +38,19 @@ A CLK rise with CE high is captured by pulse latches, which start a self-timed c
 that ends before the next edge at 100 MHz. The segment select turns its retention PMOS off and
 then its header on. The precharge is released, the wordline of the addressed row opens, and
 the cell discharges one bitline. The sense enable (SAE) comes from a replica of the cell's read
-path loaded by a MIM capacitor, so it tracks the cell current across the skewed corners. The
-StrongARM sense amplifier resolves, the output latch captures, and Q changes. The wordline
+path loaded by a MIM capacitor, so it tracks the cell current across the skewed corners. As
+SAE rises, two PMOS switches isolate the sense amplifier's input pair from the bitlines, so
+the pair's gate charge is not drawn from the floating lines. The StrongARM sense amplifier
+resolves, the output latch captures, and Q changes. The wordline
 then closes, SAE falls, and the precharge restores the bitlines. A write uses the same front
 end, and the write driver pulls BL or BLB low through a window that outlasts the wordline, with
 no SAE, so Q holds its last read.
 
 Inputs change half a period (5 ns) ahead of each rising edge in every testbench. Setup and
-hold times of the inputs were not characterised, and the macro ships no Liberty view.
+hold times of the inputs were not characterised, and the macro ships no Liberty view, with
+one exception: the keep-alive controller asks CE and A[3:2] to hold after the CLK rise until
+the clock reaches its registers, 0.25 ns at the slow corner, 0.16 ns at typical and 0.11 ns
+at fast (its timing analysis below).
 
 ![read of word 15 from retention](access_from_retention.png)
 
@@ -87,11 +92,11 @@ within 50 mV. VRET must then sink the charge of the rails that go to sleep: 1.17
 together, through the 100 Ohm source impedance of the testbenches (leak testbench, CI run at
 9607d40). A regulator that only sources current cannot hold VRET.
 
-On wake-up SLEEP falls and each access wakes its own segment within the same cycle. The
-release of SLEEP is timed against CLK like CE (keep-alive flow, input delays of 0 to 3 ns
-after the CLK rise at 100 MHz), so SLEEP must not fall close to a CLK rise. The
-keep-alive controller then holds that segment awake for eight rising CLK edges after its last
-access, so accesses close together do not pay the wake energy again. With SLEEP low and the
+On wake-up SLEEP falls and each access wakes its own segment within the same cycle. SLEEP is
+asynchronous. A release close to a CLK rise with CE high may lose that edge's keep-alive
+reload, so the accessed segment may return to retention right after its access, which its own
+select still wakes. The keep-alive controller otherwise holds a segment awake for eight rising
+CLK edges after its last access, so accesses close together do not pay the wake energy again. With SLEEP low and the
 clock stopped, the counters freeze and the segments awake at that moment stay awake.
 
 ## Power and leakage

@@ -102,11 +102,47 @@ clock stopped, the counters freeze and the segments awake at that moment stay aw
 ## Power and leakage
 
 Power at 100 MHz with SLEEP low, alternating reads and writes of a word and its inverse, and
-10 fF on each Q: 0.2970 mW at tt for VDD, VDDA, VRET and the keep-alive controller (CI run at
-9607d40, power testbench, extracted column, keep-alive controller synthesised and simulated on
-the kit's standard-cell transistors). The controller takes 0.0318 mW of it, and its counters
-are clock-gated, so a segment that is neither accessed nor counting down takes no clock edge.
-The limit is 0.3 mW.
+10 fF on each Q, is 0.2942 mW at tt for VDD, VDDA, VRET and the keep-alive controller
+(`signoff sim signoff/linebuf.toml power --corner tt`, 2026-12-25, extracted column, the
+keep-alive controller as routed on the kit's standard-cell transistors). The limit is 0.3 mW.
+The controller's counters are clock-gated, so a segment that is neither accessed nor counting
+down takes no clock edge.
+
+A copy of the same testbench with a zero-volt source in series with each group's supply gives
+the share of each block, averaged over the 320 ns window:
+
+| Supply and block | uW at tt |
+|---|---|
+| VDD, columns: precharge (refilling written and read lines) | 60.6 |
+| VDD, columns: sense amplifiers | 40.1 |
+| VDD, columns: write drivers | 6.1 |
+| VDD, ctrl (line drivers, delays, latches, capture) | 109.7 |
+| VDD, dout | 14.0 |
+| VDD, predecoders | 12.3 |
+| VDD, wordline drivers | 7.8 |
+| VDD, segment control | 1.8 |
+| VDDA, headers and cells | 8.4 |
+| VRET | 0 (it sinks current) |
+| keep-alive controller, own supply | 33.4 |
+| Total | 294.2 |
+
+Of ctrl's share, the final drivers of WEP, SAE, PCH_B and ACT take most, because those lines
+run across the 16 columns.
+
+### Keep-alive timing
+
+The routed keep-alive controller, timed at the slow (1.08 V, 125 C, capacitance times 1.12),
+typical (1.2 V, 25 C) and fast (1.32 V, -40 C, capacitance times 0.88) Liberty with a 5 %
+derate (`keepalive_flow`, 2026-12-25):
+
+| Figure | slow | typical | fast | Bound |
+|---|---|---|---|---|
+| CLK to AWAKE (ns) | 1.358 | 0.852 | 0.560 | <= 4.166 |
+| SLEEP to AWAKE (ns) | 0.776 | 0.486 | 0.315 | <= 4.166 |
+| Hold of CE and A[3:2] after CLK (ns) | 0.25 | 0.16 | 0.11 | |
+
+AWAKE must rise before the select of the access falls, 4.666 ns after CLK at the earliest at
+ss, and the bound keeps 0.5 ns of that.
 
 Supply currents with the clock stopped, the array holding a checkerboard (leak testbench, CI
 run at 9607d40, extracted column, keep-alive controller co-simulated and not counted):

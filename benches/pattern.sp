@@ -17,7 +17,8 @@ linebuf pattern: checkerboard and its inverse, each through retention
 .include start_state.ic
 
 .param vdd=1.2 vret=0.65
-.option reltol=1e-3
+* KLU takes the same steps as the sparse solver in less factor time
+.option reltol=1e-3 klu
 
 * supplies
 vdd VDD 0 {vdd}

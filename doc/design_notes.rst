@@ -1211,6 +1211,78 @@ when all four segments go to sleep at once: 690 uA at the peak and 739 fC at ff,
 1.32 V (``signoff sim signoff/linebuf.toml leak --corner ff``, schematic column). The
 retention rails stay within 0.53 mV of VRET in that run.
 
+Sense timing testbench
+----------------------
+
+``benches/sense_timing.sp`` holds ctrl's replica timing against the column it serves, in about
+a minute a corner. ctrl is driven from CLK through the pin drivers of ``benches/pins.spice`` and
+feeds both predecoders, all 16 wordline drivers and the four segment controls. Column 0 is the
+drawn column, which signoff simulates from its extraction, and it drives one dout with 10 fF on
+Q. Each of the other 15 columns is stood in for by its segment 3 cells, header slice,
+precharge, sense amplifier and write driver, on lumped lines that carry the drawn column's
+extracted wire on each net, and the floorplan wire of ``scripts/netlist_top.py`` is added on
+every line. PCH_B, SAE, WEP, WLEN, the selects and HDR_B3 therefore carry the loads of the
+macro, and VVDD3 wakes 64 cells through 16 header slices. The lumped capacitors come from the
+extraction at commit 8b20db0 and must be taken again when the column is redrawn. Left at the
+values of the previous drawing, they moved the split at tt by 5.3 mV.
+
+Row 15 of column 0 holds 0 and the other 15 rows hold 1, so every off pass gate on BLB pulls
+against the read. After an idle edge, word 15 is read twice. The first read wakes segment 3
+from retention by its select alone, as a read with SLEEP high does. AWAKE3 rises during that
+access, so the second read finds the segment awake. The deck stops with an error unless every
+cell of column 0 holds 80 % of its rail at the first edge and segment 3 is in retention, then
+awake, at the two reads. Both reads must return 0 on Q, and row 15 must keep its 0. The smaller
+BLB - BL at the 50 % rise of SAE is the project row ``sense_timing_split`` (at least 100 mV).
+The figures below are from ``signoff sim signoff/linebuf.toml sense_timing --corner C`` at
+commit 30ca6f5 (extracted column 0, schematic periphery). The last column is the planted fault
+``replica_mim_third``, applied in a copy with ``patch -p1`` and ``make netlists``.
+
+======  ==============  ==========  ==========  ====================
+Corner  read from       awake read  WL to SAE   with
+        retention (mV)  (mV)        (ps)        replica_mim_third
+                                                (mV)
+======  ==============  ==========  ==========  ====================
+tt      237.3           240.1       151.1       111.8
+ss      218.6           226.2       252.5       97.2
+ff      236.8           237.6       102.8       107.2
+sf      186.9           188.5       183.2       74.8
+fs      242.4           246.2       191.3       118.8
+======  ==============  ==========  ==========  ====================
+
+The figure agrees with the whole macro. At sf on commit 7aa4c3e, ``sense_timing`` read
+162.4 mV, and the access testbench's read of word 15 with SLEEP high read 161.6 mV when rerun
+at reltol 1e-4 with a 10 ps step (152.2 mV with its own tolerances).
+
+Cost of the pattern testbench
+-----------------------------
+
+Each lever was measured at tt on a copy of the deck that signoff wrote at commit 7aa4c3e,
+with other simulations sharing the machine, so the CPU times hold to about 5 %. Every copy was
+compared with the reference at the 32 strobes, for Q and all 512 cells, and at Q's 50 %
+crossings. "Same" means 512 bits, no error and 16 toggles.
+
+==================================  ========  ================  ==========  ================
+Lever                               CPU (s)   time points       figures     strobes, Q and
+                                              (rejected)                    cells / Q edges
+==================================  ========  ================  ==========  ================
+reference                           1187      11160 (2231)      same        
+maximum step 1 ns                   1152      10211 (2289)      same        0.10/0.04 mV,
+                                                                            -4.6 ps
+trtol 14                            1029      8424 (1255)       same        0.19/0.88 mV,
+                                                                            +33 ps
+8 retention cycles, 1 trailing      1230      10799 (2226)      hold        0.06/0.25 mV,
+                                                                29.85 ns    3 ps
+chgtol 1e-13                        884       6116 (1)          same at tt  0.15/2.3 mV,
+                                                                            +29 ps
+KLU (built)                         1020      11160 (2231)      identical   bit-exact
+==================================  ========  ================  ==========  ================
+
+Saved nodes and the keepalive co-simulation cost nothing measurable. The stimulus has four
+breakpoint times a cycle, the ends of the 50 ps CLK ramps, and no variant on them was run. KLU
+takes the same steps as the sparse solver and cuts the factor time from 192 to 53 s, so the
+deck takes it alone. With KLU at commit 30ca6f5 the pattern reads 512 bits at every corner in
+13.8 to 15.8 minutes a corner on a shared machine.
+
 Retention current by supply
 ---------------------------
 
@@ -1234,6 +1306,25 @@ resized. The project row ``macro_retention_current`` holds the total at ff to 1.
 
 Design failures
 ---------------
+
+**The segment woke at the start of the sense timing testbench.** From ``uic`` the inner
+nodes of the segment controls start at 0 V, so HDR_B3 fell for 0.3 ns. VVDD3 rose to 0.80 V and
+was still 0.70 V at the first read, 50 mV above VRET. The deck now sets those inner nodes by
+``.ic`` to their idle state. The rail then reads 0.62 V at the first read at tt, because the
+wordline drivers and predecoders still glitch for about 150 ps after the start, and a lower
+rail only makes the read from retention weaker.
+
+**The half-length replica MIM stopped being a bug.** With the column redrawn 1.78 um shorter
+and the sense amplifier isolated from the bitlines, the split at SAE at sf grew from 162.4 to
+186.9 mV, and with the MIM at half length ``sense_timing_split`` still read 107.4 mV at sf, so
+the planted fault was not caught. The fault now draws the MIM 1.2 um long, a third of its
+length and near the kit's 1.14 um minimum, which reads 74.8 mV at sf and 97.2 mV at ss.
+
+**chgtol at ten times its default read 96 wrong bits at ff.** With chgtol at 1e-13 the pattern
+took 45 % fewer time points and matched the reference at tt within 2.3 mV at every strobe. At
+ff it returned all zeros for words 0, 4, 8, 11, 12 and 15 of both passes, while the default
+tolerance read all 512 bits. The deck keeps the default chgtol and takes KLU only, and trtol,
+which loosens the same truncation check, was left at its default too.
 
 **The write bench stopped before WEP fell.** ``benches/write_margin.sp`` ran to 3.7 ns and
 read the cells at 3.65 ns. At ss with the extracted column, WEP falls 3.51 to 3.73 ns into
@@ -1746,9 +1837,10 @@ The kT/C term is 0.58 to 0.72 mV. Of the 35.3 fF on BL at tt, 27.4 fF are the ex
 capacitors and the rest the devices' junctions and the SA's gate. A testbench run takes about
 3 minutes a corner on one core, half of it for the whole-macro read.
 
-With the replica MIM at half its length (the planted fault ``replica_mim_half``, a hand run
-on a copy at sf) the read's split fell to 85.8 mV and the model's to 89.6 mV, an error of
-5.3 %, so the model follows a replica that fires early.
+With the replica MIM at half its length (the planted fault of that time, ``replica_mim_half``,
+a hand run on a copy at sf, before the bitline isolation) the read's split fell to 85.8 mV and
+the model's to 89.6 mV, an error of 5.3 %, so the model follows a replica that fires early.
+The planted fault is now ``replica_mim_third`` (see the sense timing testbench).
 
 Design failures
 ---------------

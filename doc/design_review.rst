@@ -199,7 +199,7 @@ periphery, unless the row says otherwise, on 2026-12-24.
      - The wordline-to-SAE time and the transistors' split come from one read of word 15 from
        retention of the whole macro in the model testbench; the line capacitance comes from an
        AC run of the column.
-     - ``model`` at tt: 4.8 % from the transistors; with the planted ``replica_mim_half`` at sf
+     - ``model`` at tt: 4.8 % from the transistors; with the planted ``replica_mim_half`` of that time at sf
        the read's split fell to 85.8 mV and the model's to 89.6 mV.
    * - The synthesised keepalive netlist had no build step (finding 26).
      - serious
@@ -331,10 +331,13 @@ on the extracted column, 2026-12-25, unless the row names the CI run.
    * - CI took 52 minutes, 16 of them the access testbench rerun at five corners for the
        replica fault (finding 39).
      - moderate
-     - The replica fault is caught by ``sense_timing``, a testbench of ctrl, decode and segment
-       control with the drawn column 0 and the other columns' share of every line, by its own
-       row ``sense_timing_split``.
-     - See the README for the closing CI run's wall time.
+     - The replica fault, now the MIM at a third of its length, is aimed at ``sense_timing``,
+       a testbench of ctrl, decode and segment control with the drawn column 0 and the other
+       columns' share of every line, about one minute a corner, by its own row
+       ``sense_timing_split``. The pattern testbench factors its matrix with KLU.
+     - ``sense_timing`` at five corners: 186.9 to 242.4 mV against 100 mV, 74.8 mV at sf with
+       ``replica_mim_third``; ``pattern`` with KLU at five corners: 512 bits, 13.8 to 15.8
+       minutes a corner on a shared machine. The closing CI run's wall time is in the README.
    * - Figures in the documents were older than their runs (finding 41).
      - low
      - The README, the datasheet and these notes take their figures from the closing CI run

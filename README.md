@@ -41,7 +41,7 @@ for eight cycles after its last access. Only sg13_lv devices are used, over 1.08
 ## Results
 
 <!-- results: typed by scripts/results_table.py -->
-Figures from `.ci/run (make test, signoff run signoff/column.toml, signoff run signoff/linebuf.toml)` at commit 9607d40 on 2026-12-25 08:33 to 09:26 UTC, as committed in
+Figures from `.ci/run (make test, signoff run signoff/column.toml, signoff run signoff/linebuf.toml)` at commit 2d8b974 on 2026-12-25 19:57 to 20:35 UTC, as committed in
 results/. The Netlist column gives signoff's word for each row's netlist, and adds
 "column extracted" where the row's testbench holds the drawn column, which signoff then
 simulates from its extraction while the other blocks stay schematic.
@@ -53,49 +53,59 @@ The specification's rows (signoff/linebuf.toml):
 | function_tt | >= 512 bits | 512 |  |  |  |  | schematic (column extracted) |
 | function_corners | >= 512 bits | 512 | 512 | 512 | 512 | 512 | schematic (column extracted) |
 | pattern_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic (column extracted) |
-| read_access | <= 4 ns | 2.109 | 3.081 | 1.654 | 2.492 | 2.737 | schematic (column extracted) |
-| wake_before_wordline | >= 0 ps | 203.3 | 243.6 | 182.3 | 337.1 | 274.7 | schematic (column extracted) |
+| read_access | <= 4 ns | 2.174 | 3.205 | 1.691 | 2.569 | 2.824 | schematic (column extracted) |
+| wake_before_wordline | >= 0 ps | 172.4 | 196.3 | 159.9 | 294.2 | 221.8 | schematic (column extracted) |
 | read_snm | >= 100 mV | 210.1 | 230.3 | 180.5 | 238.4 | 175.5 | schematic |
 | hold_snm | >= 80 mV | 216.1 | 218.4 | 216.2 | 264.1 | 181.3 | schematic |
 | retention_ratio | <= 45 % |  |  | 35.23 |  |  | schematic (column extracted) |
-| power | <= 0.3 mW | 0.297 |  |  |  |  | schematic (column extracted) |
-| model_agreement | <= 15 % | 4.931 | 5.686 | 4.059 | 4.711 | 5.342 | schematic (column extracted) |
-| sa_offset (stretch) | <= 10 mV | 10.04 | 8.852 | 11.66 | 8.986 | 10.67 | schematic (column extracted) |
-| read_fail_probability (stretch) | <= 1e-06 | 3.462e-76 | 4.459e-62 | 1.552e-49 | 1.977e-46 | 3.139e-68 | schematic (column extracted) |
+| power | <= 0.3 mW | 0.2942 |  |  |  |  | schematic (column extracted) |
+| model_agreement | <= 15 % | 8.735 | 8.054 | 8.794 | 8.085 | 9.151 | schematic (column extracted) |
+| sa_offset (stretch) | <= 10 mV | 6.165 | 6.162 | 6.55 | 6.202 | 6.403 | schematic (column extracted) |
+| read_fail_probability (stretch) | <= 1e-06 | 1.117e-94 | 1.254e-62 | 1.865e-109 | 9.94e-60 | 4.338e-88 | schematic (column extracted) |
 | keepalive_bench | <= 0 | 0 |  |  |  |  | configured |
 | keepalive_reset | <= 0 | 0 |  |  |  |  | configured |
 | keepalive_route | <= 0 | 0 |  |  |  |  | configured |
-| keepalive_setup | >= 0 ns | 2.355 |  |  |  |  | configured |
-| keepalive_hold | >= 0 ns | 0.1039 |  |  |  |  | configured |
+| keepalive_setup | >= 0 ns | 2.608 |  |  |  |  | configured |
+| keepalive_hold | >= 0 ns | 0.0587 |  |  |  |  | configured |
 
 The project's own rows (signoff/linebuf.toml):
 
 | Row | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| retention_hold | >= 20 ns | 39.85 | 34.94 | 42.25 | 41.71 | 39.99 | schematic (column extracted) |
+| retention_hold | >= 20 ns | 39.31 | 33.88 | 41.99 | 40.71 | 38.91 | schematic (column extracted) |
 | read_toggles | >= 16 bits | 16 | 16 | 16 | 16 | 16 | schematic (column extracted) |
 | access_read_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic (column extracted) |
-| sense_split | >= 100 mV | 209.7 | 172.8 | 221.6 | 154.6 | 205.6 | schematic (column extracted) |
+| sense_split | >= 100 mV | 227.1 | 191 | 240.5 | 168.1 | 213.8 | schematic (column extracted) |
 | cell_retention_split | <= 45 % |  |  | 41.62 |  |  | schematic |
-| retention_rails | <= 50 mV | 0.03124 | 1.76 | 0.5281 | 0.005846 | 0.4155 | schematic (column extracted) |
+| retention_rails | <= 50 mV | 0.03296 | 1.823 | 0.5281 | 0.006587 | 0.4155 | schematic (column extracted) |
 | read_snm_waking | >= 100 mV | 142.1 | 149.9 | 121.2 | 166.3 | 113.9 | schematic |
-| powerup_wordlines | <= 100 mV | 0.0001571 | 0.002173 | 0.006805 | 0.0003109 | 0.0009192 | schematic (column extracted) |
-| powerup_precharge | <= 100 mV | 0.0001369 | 1.387e-05 | 0.004645 | 8.444e-05 | 0.0002816 | schematic (column extracted) |
+| powerup_wordlines | <= 100 mV | -0.001931 | 0.002028 | 0.006767 | 0.0371 | 0.0002526 | schematic (column extracted) |
+| powerup_precharge | <= 100 mV | 0.0001111 | 9.983e-06 | 0.004486 | 0.0003891 | 0.0002649 | schematic (column extracted) |
 | powerup_headers | >= 80 % | 100 | 100 | 99.99 | 100 | 100 | schematic (column extracted) |
 | powerup_sense | >= 80 % | 100 | 100 | 100 | 100 | 99.99 | schematic (column extracted) |
 | second_edge_errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | schematic (column extracted) |
 | second_edge_bits | >= 64 bits | 64 | 64 | 64 | 64 | 64 | schematic (column extracted) |
-| idle_headers | >= 90 % | 99.88 | 99.9 | 99.88 | 99.92 | 99.88 | schematic (column extracted) |
-| sense_hold | >= 150 ps | 507.9 | 493.4 | 486.5 | 463.3 | 653.2 | schematic (column extracted) |
-| macro_retention_current | <= 1.6 uA |  |  | 1.472 |  |  | schematic (column extracted) |
-| write_left | >= 30 % | 51.24 | 51.68 | 48.18 | 44.16 | 52.34 | schematic (column extracted) |
+| idle_headers | >= 90 % | 99.88 | 99.89 | 99.88 | 99.91 | 99.87 | schematic (column extracted) |
+| sense_hold | >= 150 ps | 447.6 | 365.7 | 457.9 | 377.6 | 551.6 | schematic (column extracted) |
+| macro_retention_current | <= 1.6 uA |  |  | 1.43 |  |  | schematic (column extracted) |
+| sense_timing_split | >= 100 mV | 237.2 | 218.6 | 236.8 | 186.9 | 242.4 | schematic (column extracted) |
+| power_budget | <= 0.27 mW | 0.2942 |  |  |  |  | schematic (column extracted) |
+| write_left | >= 30 % | 50.46 | 51.36 | 46.53 | 44.14 | 51.63 | schematic (column extracted) |
 | write_trip | >= 50 mV | 159.3 | 97.34 | 231.7 | 85.4 | 182.5 | schematic |
+| lu_b | <= 0 | 0 |  |  |  |  | configured |
+| lu_b_worst | <= 20 um | 7.1 |  |  |  |  | configured |
+| metal1_wide_space | <= 0 | 0 |  |  |  |  | configured |
+| metal1_10um_space | <= 0 | 0 |  |  |  |  | configured |
+| metal2_5_wide_space | <= 0 | 0 |  |  |  |  | configured |
+| metal2_5_10um_space | <= 0 | 0 |  |  |  |  | configured |
+| topmetal2_wide_space | <= 0 | 0 |  |  |  |  | configured |
+| keepalive_expiry_coverage | >= 1 | 309 |  |  |  |  | configured |
 
 The project's own rows (signoff/column.toml):
 
 | Row | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| bitline_split | >= 100 mV | 505.7 | 285 | 705.5 | 334.9 | 406.2 | layout (column extracted) |
+| bitline_split | >= 100 mV | 539.4 | 309.8 | 741.4 | 356 | 440.5 | layout (column extracted) |
 <!-- end of results -->
 
 The column is drawn by `layout/column.py` and signed off on its own by `signoff run
@@ -132,21 +142,22 @@ make test      # builds everything, the column's GDS included, and runs the proj
 `make datasheet` reruns the model and SNM testbenches at tt and redraws the datasheet's curves
 in `doc/`.
 
-`make pattern` took 26 min 28 s (26.4 CPU minutes) on 2026-12-24 with other simulations
-sharing the machine, with the sense amplifier and ctrl from before their energy changes. In
-the CI run quoted above, the pattern took 16.8 to 19.1 minutes a corner (tt 19.1, ff 19.1,
-sf 18.1, ss 17.1, fs 16.8, from its run folders' times), with the five corners and the other
-testbenches sharing 8 cores.
+In the CI run quoted above, the pattern took 14.9 to 17.3 minutes a corner (tt 17.0, ff 17.3,
+sf 16.2, ss 15.2, fs 14.9, from its run folders' times), with the five corners and the other
+testbenches sharing 8 cores. The pattern testbench factors its matrix with KLU, which takes
+the same steps as the default solver in less time.
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending` and its own wall time. On a clean clone at commit 9607d40
-it ran for 52 min 18 s on 8 cores and ended with exit code 0 and SIGNOFF PASS for both the column
-and linebuf. Of that, linebuf's rows took 33 minutes and its three planted faults 19 minutes,
-most of it the access testbench rerun at five corners for the replica fault. The rows
-model_agreement and read_fail_probability are the read-failure model's figures against the
-extracted column. The stretch row sa_offset is missed at tt, ff and fs, because the sense
-amplifier's NMOS latch is sized for the power limit; it is listed in `signoff/pending` with the
-crossings that were not rerun after the latest sense-amplifier changes.
+`signoff/`, and prints `signoff/pending` and its own wall time. On a clean clone at commit
+2d8b974, with an empty HOME, it ran for 37 min 24 s on 8 cores and ended with exit code 0,
+SIGNOFF PASS for the column and SIGNOFF OPEN for linebuf, whose one failing row, the project's
+power_budget (0.2942 mW against 0.27 mW), is listed in `signoff/pending`. Of that, linebuf's
+rows took 32 minutes and its three planted faults 3.5 minutes. The run is over its 30-minute
+aim because the power testbench, 16.5 minutes of one core with keepalive's routed transistors,
+started only 14 minutes in, once the pattern's five corners and the other testbenches had left
+a core free. The rows model_agreement and read_fail_probability are the read-failure model's
+figures against the extracted column, and they take the split on the bitlines, while the
+isolated sense amplifier sees about half of it (pending, `sense_input_split`).
 
 The project needs `signoff`, the sign-off command installed on the machine: it runs the
 testbenches at every corner and holds each figure to the specification's limits. Only a last

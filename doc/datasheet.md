@@ -61,19 +61,23 @@ VDD, and Q0 rises after SAE.
 
 ### Timing
 
-CI run at 9607d40, access testbench, extracted column and schematic periphery. Access time
+CI run at 2d8b974, access testbench, extracted column and schematic periphery. Access time
 runs from CLK at 50 % to the last Q bit within 10 % of its rail, reading a segment held in
 retention while Q holds the inverse word, the worse of SLEEP high and low.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
-| Read access from retention (ns) | 2.109 | 3.081 | 1.654 | 2.492 | 2.737 | <= 4.0 |
-| VVDD at 90 % before the wordline at 50 % (ps) | 203.3 | 243.6 | 182.3 | 337.1 | 274.7 | >= 0 |
-| Bitline split when SAE rises (mV) | 209.7 | 172.8 | 221.6 | 154.6 | 205.6 | |
-| Q settled before SAE falls (ps) | 507.9 | 493.4 | 486.5 | 463.3 | 653.2 | |
+| Read access from retention (ns) | 2.174 | 3.205 | 1.691 | 2.569 | 2.824 | <= 4.0 |
+| VVDD at 90 % before the wordline at 50 % (ps) | 172.4 | 196.3 | 159.9 | 294.2 | 221.8 | >= 0 |
+| Bitline split when SAE rises (mV) | 227.1 | 191.0 | 240.5 | 168.1 | 213.8 | |
+| Q settled before SAE falls (ps) | 447.6 | 365.7 | 457.9 | 377.6 | 551.6 | |
+
+The split above is taken on the bitlines. Behind its isolation switches the input pair sees
+about half of it when SAE reaches mid-rail (113.4 of 227.1 mV in the worst column at tt, a hand
+copy of the access testbench), and its offset is about half of what it was without them.
 
 The cycle time is 10 ns (100 MHz), at which the pattern testbench writes and reads 512 bits
-through retention with no error at all five corners (CI run at 9607d40). A runt second CLK
+through retention with no error at all five corners (CI run at 2d8b974). A runt second CLK
 rise 0.8 ns into an access leaves the array and Q as after one access (second_edge testbench,
 64 bits at five corners).
 
@@ -88,9 +92,9 @@ retention PMOS on (powerup testbench, five corners). SLEEP is released with the 
 Before a frame gap the last access completes, SLEEP is raised, and the clock may stop. SLEEP
 clears the keep-alive counters, so every header turns off and the four rails settle to VRET
 within 50 mV. VRET must then sink the charge of the rails that go to sleep: 1.17 pC with a
-0.54 mA peak at tt and 1.44 pC with a 0.84 mA peak at ff when four awake segments go to sleep
+0.54 mA peak at tt and 1.43 pC with a 0.84 mA peak at ff when four awake segments go to sleep
 together, through the 100 Ohm source impedance of the testbenches (leak testbench, CI run at
-9607d40). A regulator that only sources current cannot hold VRET.
+2d8b974). A regulator that only sources current cannot hold VRET.
 
 On wake-up SLEEP falls and each access wakes its own segment within the same cycle. SLEEP is
 asynchronous. A release close to a CLK rise with CE high may lose that edge's keep-alive
@@ -145,14 +149,14 @@ AWAKE must rise before the select of the access falls, 4.666 ns after CLK at the
 ss, and the bound keeps 0.5 ns of that.
 
 Supply currents with the clock stopped, the array holding a checkerboard (leak testbench, CI
-run at 9607d40, extracted column, keep-alive controller co-simulated and not counted):
+run at 2d8b974, extracted column, keep-alive controller co-simulated and not counted):
 
 | Supply (uA) | tt awake | tt retention | ff awake | ff retention |
 |---|---|---|---|---|
-| VDD (bitlines and periphery) | 0.150 | 0.089 | 1.306 | 1.296 |
+| VDD (bitlines and periphery) | 0.148 | 0.088 | 1.264 | 1.254 |
 | VDDA (headers and n-wells) | 0.008 | 0.0003 | 0.500 | 0.029 |
 | VRET | -0.0001 | 0.002 | -0.010 | 0.147 |
-| Total | 0.158 | 0.091 | 1.796 | 1.472 |
+| Total | 0.156 | 0.090 | 1.764 | 1.430 |
 
 The retention ratio, the VDDA plus VRET current in retention over the same sum awake, is
 35.2 % at ff against a limit of 45 %. Most of the total in retention is drawn from VDD by the
@@ -161,20 +165,19 @@ precharged bitlines and the periphery, which the segmented supply does not reach
 ## Margins over corners and mismatch
 
 Mean minus 3 sigma over fixed-seed mismatch samples unless noted. SNM and write trip are from
-the bitcell schematic, the others from the extracted column. CI run at 9607d40.
+the bitcell schematic, the others from the extracted column. CI run at 2d8b974.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
 | Read SNM at 1.08 V, 100 samples (mV) | 210.1 | 230.3 | 180.5 | 238.4 | 175.5 | >= 100 |
 | Read SNM, cell rail at 90 % of 1.08 V (mV) | 142.1 | 149.9 | 121.2 | 166.3 | 113.9 | |
 | Hold SNM at 0.65 V, 100 samples (mV) | 216.1 | 218.4 | 216.2 | 264.1 | 181.3 | >= 80 |
-| Write window left after the far cell flips, 50 samples (%) | 51.2 | 51.7 | 48.2 | 44.2 | 52.3 | |
+| Write window left after the far cell flips, 50 samples (%) | 50.5 | 51.4 | 46.5 | 44.1 | 51.6 | |
 | Static write trip, 50 samples (mV) | 159.3 | 97.3 | 231.7 | 85.4 | 182.5 | |
-| Sense amplifier offset sigma, 50 samples (mV) | 10.04 | 8.85 | 11.66 | 8.99 | 10.67 | <= 10 (stretch) |
+| Sense amplifier offset sigma, 50 samples (mV) | 6.17 | 6.16 | 6.55 | 6.20 | 6.40 | <= 10 (stretch) |
 
-The sense amplifier's offset misses the stretch target of 10 mV at tt, ff and fs, because
-its NMOS latch is sized down to keep the power within 0.3 mW. The read-failure figures below
-count it.
+The offset is taken with the bitlines ramped slowly, so it is referred to the split on the
+bitlines at SAE, the same split as the timing table's.
 
 ![read and hold butterflies](butterflies.png)
 
@@ -191,28 +194,30 @@ taken from a read of the whole macro from retention. It combines the sense ampli
 the precharge leaves on the lines (an estimate from .noise, since ngspice's devices are silent
 in transient) into a failure probability per bit and for the 256-bit array.
 
-CI run at 9607d40, model testbench, extracted column:
+CI run at 2d8b974, model testbench, extracted column:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Wordline 50 % to SAE 50 % (ps) | 144.1 | 241.8 | 96.8 | 175.1 | 181.0 |
-| Wordline 10-90 % rise (ps) | 90.9 | 120.6 | 75.5 | 97.1 | 115.9 |
-| Bitline capacitance, BL (fF) | 35.3 | 35.5 | 35.2 | 35.4 | 35.4 |
-| Read current, wordline and line at VDD (uA) | 65.2 | 37.1 | 92.9 | 43.3 | 52.3 |
-| Bitline split, model (mV) | 212.9 | 201.2 | 208.2 | 168.9 | 214.4 |
-| Bitline split, extracted column in the same read (mV) | 204.6 | 192.0 | 201.6 | 162.7 | 205.2 |
-| Model error (%) | 4.9 | 5.7 | 4.1 | 4.7 | 5.3 |
-| Offset mean and sigma (mV) | -4.1, 6.5 | -2.6, 5.7 | -5.1, 7.4 | -2.8, 5.9 | -3.7, 7.0 |
-| Cell-current sigma at the split (mV) | 9.0 | 10.2 | 11.2 | 9.7 | 9.6 |
-| kT/C noise (mV rms) | 0.66 | 0.58 | 0.72 | 0.58 | 0.72 |
-| Split over total sigma | 19.1 | 17.1 | 15.5 | 14.9 | 18.0 |
-| Read-failure probability of the array | 3.5e-76 | 4.5e-62 | 1.6e-49 | 2.0e-46 | 3.1e-68 |
+| Wordline 50 % to SAE 50 % (ps) | 145.8 | 244.7 | 98.7 | 177.5 | 183.7 |
+| Wordline 10-90 % rise (ps) | 91.0 | 121.0 | 75.2 | 96.9 | 116.3 |
+| Bitline capacitance, BL (fF) | 36.2 | 36.4 | 36.1 | 36.3 | 36.3 |
+| Read current, wordline and line at VDD (uA) | 65.1 | 36.8 | 92.8 | 43.3 | 52.2 |
+| Bitline split, model (mV) | 210.3 | 197.7 | 207.8 | 167.2 | 212.3 |
+| Bitline split, extracted column in the same read (mV) | 226.1 | 211.1 | 223.4 | 178.2 | 229.7 |
+| Model error (%) | 8.7 | 8.1 | 8.8 | 8.1 | 9.2 |
+| Offset mean and sigma (mV) | -2.6, 6.1 | -3.3, 5.1 | -1.9, 6.8 | -3.2, 5.6 | -2.2, 6.4 |
+| Cell-current sigma at the split (mV) | 7.8 | 10.2 | 6.1 | 8.2 | 8.2 |
+| kT/C noise (mV rms) | 0.74 | 0.65 | 0.81 | 0.65 | 0.81 |
+| Split over total sigma | 21.1 | 17.3 | 22.6 | 16.9 | 20.3 |
+| Read-failure probability of the array | 1.1e-94 | 1.3e-62 | 1.9e-109 | 9.9e-60 | 4.3e-88 |
 
-The offset sigma of the model's 20 bisected samples (seeds 1001 to 1020) reads lower than the
-50 samples of the sa_offset testbench (for example 6.5 against 10.0 mV at tt). The two differ
-in seeds, sample count and the way the input is applied (held lines against a slow ramp), and
-the cause of the gap was not isolated. With the sa_offset figures in its place the split
-would still be more than twelve times the total sigma at every corner (12.8 at sf).
+The model reads about 8 to 9 % below the transistors since the sense amplifier's input pair
+was isolated from the bitlines, against 4 to 6 % above before. It leaves out the pair's gate
+charge, which the lines no longer lose after SAE, so its error has changed sign. The model
+takes the split on the bitlines, while the isolated pair sees about half of it at SAE, with
+an offset about half as large, so the split over sigma above is not yet the one at the pair's
+gates. The offset sigma of the model's 20 bisected samples (seeds 1001 to 1020) is close to the
+50 samples of the sa_offset testbench (6.1 against 6.2 mV at tt).
 
 The limits are 15 % for the model's error and 1e-6 for the failure probability at the worst
 corner. The failure probability counts Gaussian tails only and says nothing of defects.
@@ -222,10 +227,12 @@ corner. The failure probability counts Gaussian tails only and says nothing of d
 ![column layout](column_layout.png)
 
 The column is the one drawn block: 16 bitcells, four header slices, the precharge, the sense
-amplifier and the write driver in 4.67 um by 110.43 um (515.7 um2), drawn by
+amplifier and the write driver in 4.67 um by 108.65 um (507.4 um2), drawn by
 `layout/column.py` from the kit's PCells. The sense amplifier's input pair and latch pairs are
 stacked in ABBA order with end dummies. Most of the column is drawn once and mirrored about
-its centre line, so BL and BLB carry 35.3 and 35.0 fF (model testbench at tt, CI run at
-9607d40). It passes the kit's DRC deck with no violation and LVS against its schematic (`signoff run signoff/column.toml`, CI run at 9607d40). The 16 columns
-take 8251 um2. The periphery (control, decoders, segment control, output latches and the
-synthesised keep-alive controller) is not drawn, so the macro's area is not given.
+its centre line, so BL and BLB carry 36.2 and 36.2 fF (model testbench at tt, CI run at
+2d8b974). It passes the kit's DRC deck with no violation and LVS against its schematic
+(`signoff run signoff/column.toml`, CI run at 2d8b974). The 16 columns take 8118 um2. The periphery (control, decoders, segment control, output latches and the
+keep-alive controller) is not drawn with the column, so the macro's area is not given. The
+keep-alive controller alone is placed and routed by the stock flow in 1575 um2 of cells at
+37 % utilization.

@@ -297,7 +297,7 @@ on the extracted column, 2026-12-25, unless the row names the CI run.
        builds no clock tree, adds no hold or port buffer, and the block has 100 cells and
        230 fF of wiring.
      - keepalive alone on the power stimulus at tt: 55.4 uW as first routed, 33.6 uW now;
-       ``power`` at tt prints keepalive's share, 0.0334 mW.
+       ``power`` at tt in the CI run at 2d8b974 prints keepalive's share, 0.0334 mW.
    * - S[3:0], R[3:0], ACT and the 32 DW and DWB lines carried no wire (finding 30).
      - serious
      - ``scripts/netlist_top.py`` puts 10 fF on each S, R and ACT line and 5 fF on each DW and
@@ -318,8 +318,8 @@ on the extracted column, 2026-12-25, unless the row names the CI run.
      - moderate
      - The co-simulation's output delay is the routed block's CLK to AWAKE from its timing,
        written by ``make route``: slow at 1.08 V, typical at 1.2 V, fast at 1.32 V.
-     - ``access`` at ss, sf and ff with the slow and fast figures: wake margin 193.6, 294.1
-       and 159.9 ps, every row met.
+     - ``access`` in the CI run at 2d8b974: wake margin 172.4, 196.3, 159.9, 294.2 and
+       221.8 ps at tt, ss, ff, sf and fs, every row met.
    * - The 'tool:' reason of the pending row ``rules_bench`` was broader than the tool, which
        refuses a command bench with no cell only in a configuration of kind analog
        (finding 38).
@@ -337,7 +337,9 @@ on the extracted column, 2026-12-25, unless the row names the CI run.
        ``sense_timing_split``. The pattern testbench factors its matrix with KLU.
      - ``sense_timing`` at five corners: 186.9 to 242.4 mV against 100 mV, 74.8 mV at sf with
        ``replica_mim_third``; ``pattern`` with KLU at five corners: 512 bits, 13.8 to 15.8
-       minutes a corner on a shared machine. The closing CI run's wall time is in the README.
+       minutes a corner on a shared machine. The CI run at 2d8b974 took 37 min 24 s, faults
+       3.5 minutes of it: the power testbench (16.5 minutes) started 14 minutes in, behind the
+       pattern's five corners, so the 30-minute aim is still missed.
    * - Figures in the documents were older than their runs (finding 41).
      - low
      - The README, the datasheet and these notes take their figures from the closing CI run
@@ -355,15 +357,16 @@ on the extracted column, 2026-12-25, unless the row names the CI run.
      - The binding 0.3 mW first, then 0.27 mW as the project row ``power_budget``. A breakdown
        by block and supply, and every lever measured in a copy of the power testbench before
        it was built (table in the design notes).
-     - ``power`` at tt: 0.2942 mW with bitline isolation in the sense amplifier, lighter
-       precharge, reset, WEP and dout drivers and the routed keepalive. ``power_budget`` is
-       missed and pending with that figure.
+     - ``power`` at tt in the CI run at 2d8b974: 0.2942 mW with bitline isolation in the sense
+       amplifier, lighter precharge, reset, WEP and dout drivers and the routed keepalive.
+       ``power_budget`` is missed and pending with that figure.
    * - The power margin was spent twice, on the array's lines and on the sense amplifier's
        offset (finding 50).
      - serious
      - ``power_budget`` is a gate once met and stays pending with its best figure until then.
        The bitline isolation halved the sense amplifier's offset without a wider latch.
-     - ``sa_offset`` at ff, 50 samples: 6.55 mV (11.66 mV in the CI run at 9607d40).
+     - ``sa_offset``, 50 samples, CI run at 2d8b974: 6.16 to 6.55 mV at the five corners
+       (11.66 mV at ff in the CI run at 9607d40).
    * - The RC scaling cannot live in the SDC, and a deck sees only its supply and temperature
        (finding 52).
      - moderate

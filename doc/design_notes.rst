@@ -1511,6 +1511,15 @@ precharge 0.6/0.6/0.3 um, sense amplifier resets        -2.1        built
 shared last-access register in keepalive (alone)        -2.5        not built (hold buffer)
 ======================================================  ==========  =======================
 
+With every built lever the power row reads 0.2942 mW at tt, keepalive 0.0334 mW of it (CI run
+at 2d8b974), met against the specification's 0.3 mW. The project's ``power_budget`` of
+0.27 mW is missed by 24 uW after these attempts and stays on the pending list with that
+figure. What remains is mostly line charge: the write bitlines (about 40 uW of the
+precharge's 60.6 uW), ctrl's lines across the columns (the final drivers of WEP, SAE, PCH_B
+and ACT) and keepalive's flops and clock gates, which are near the floor of the kit's cells.
+Only shorter lines, from a denser cell or a smaller array pitch, would cut the first two. The
+datasheet gives the breakdown of the built design.
+
 Design failures
 ---------------
 

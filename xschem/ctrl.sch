@@ -332,7 +332,7 @@ C {lab_pin.sym} -210 640 0 1 {name=l2002 lab=read_en}
 C {lab_pin.sym} -250 600 0 0 {name=l2003 lab=VDD}
 C {lab_pin.sym} -250 680 0 0 {name=l2004 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -850 500 0 0 {name=C1 model=cap_cmim w=2u l=3.6u m=1 spiceprefix=X}
-T {2 x 3.6 um MIM: about 160 mV on the extracted bitlines at SAE at ss} -890 545 0 0 0.15 0.15 {}
+T {2 x 3.6 um MIM: about 190 mV on the extracted bitlines at SAE at ss} -890 545 0 0 0.15 0.15 {}
 C {lab_pin.sym} -850 470 0 0 {name=l142 lab=rbl}
 C {lab_pin.sym} -850 530 0 0 {name=l143 lab=VSS}
 T {write replica load} -400 380 0 0 0.2 0.2 {}

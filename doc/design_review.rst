@@ -373,3 +373,8 @@ on the extracted column, 2026-12-25, unless the row names the CI run.
      - The scaling is in ``flow/sta.tcl``, which writes a scaled SPEF for each corner, and the
        co-simulation's delay is chosen by supply.
      - ``keepalive_flow``: three timing sessions, each with its own SPEF.
+   * - The datasheet gave no input hold rule, and named the power figure's traffic wrongly.
+     - low
+     - Inputs must not change while CLK is high; the traffic is each word written and read
+       back in turn.
+     - No run; ``doc/datasheet.md`` only.

@@ -46,11 +46,12 @@ then closes, SAE falls, and the precharge restores the bitlines. A write uses th
 end, and the write driver pulls BL or BLB low through a window that outlasts the wordline, with
 no SAE, so Q holds its last read.
 
-Inputs change half a period (5 ns) ahead of each rising edge in every testbench. Setup and
-hold times of the inputs were not characterised, and the macro ships no Liberty view, with
-one exception: the keep-alive controller asks CE and A[3:2] to hold after the CLK rise until
-the clock reaches its registers, 0.25 ns at the slow corner, 0.16 ns at typical and 0.11 ns
-at fast (its timing analysis below).
+Inputs change half a period (5 ns) ahead of each rising edge in every testbench. Inputs must
+not change while CLK is high, because a change inside the capture pulse that follows the rise
+is captured. Setup and hold times of the inputs were not characterised, and the macro ships
+no Liberty view, with one exception: the keep-alive controller asks CE and A[3:2] to hold
+after the CLK rise until the clock reaches its registers, 0.25 ns at the slow corner, 0.16 ns
+at typical and 0.11 ns at fast (its timing analysis below).
 
 ![read of word 15 from retention](access_from_retention.png)
 
@@ -105,10 +106,11 @@ clock stopped, the counters freeze and the segments awake at that moment stay aw
 
 ## Power and leakage
 
-Power at 100 MHz with SLEEP low, alternating reads and writes of a word and its inverse, and
-10 fF on each Q, is 0.2942 mW at tt for VDD, VDDA, VRET and the keep-alive controller
-(`signoff sim signoff/linebuf.toml power --corner tt`, 2026-12-25, extracted column, the
-keep-alive controller as routed on the kit's standard-cell transistors). The limit is 0.3 mW.
+Power at 100 MHz with SLEEP low, each of the 16 words written and read back in turn, with
+0x5555 and 0xAAAA on alternate words, and 10 fF on each Q, is 0.2942 mW at tt for VDD, VDDA,
+VRET and the keep-alive controller (`signoff sim signoff/linebuf.toml power --corner tt`,
+2026-12-25, extracted column, the keep-alive controller as routed on the kit's standard-cell
+transistors). The limit is 0.3 mW.
 The controller's counters are clock-gated, so a segment that is neither accessed nor counting
 down takes no clock edge.
 

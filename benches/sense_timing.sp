@@ -98,8 +98,8 @@ cq Q VSS 10f
 
 * columns 1 to 15 as their segment 3 rows, header slice and periphery on lumped lines. The
 * capacitors are the drawn column's extracted wire on each net with its couplings taken to
-* VSS, from signoff's extraction of the column at commit 8b20db0, and must be taken again
-* when the column is redrawn. The rows of segments 0 to 2 would only add pass-gate junctions
+* VSS, from signoff's extraction of the column with VVDD1 to VVDD3 on third and fourth metal
+* over the array (2026-12-26), and must be taken again when the column is redrawn. The rows of segments 0 to 2 would only add pass-gate junctions
 * to BL and BLB.
 .subckt column_share WL15 WL14 WL13 WL12 HDR_B3 VVDD3 PCH_B SAE WEP DW DWB VDD VDDA VSS
 xcell12 BL BLB WL12 VVDD3 VDDA VSS bitcell
@@ -110,8 +110,8 @@ xheader3 HDR_B3 VVDD3 VDDA hdr_slice
 xprecharge BL BLB PCH_B VDD precharge
 xsense BL BLB SAE SO SOB VDD VSS sense_amp
 xwrite BL BLB DW DWB WEP VDD VSS write_driver
-cbl BL VSS 23.30f
-cblb BLB VSS 23.45f
+cbl BL VSS 23.52f
+cblb BLB VSS 23.81f
 cso SO VSS 8.33f
 csob SOB VSS 8.53f
 csae SAE VSS 4.25f
@@ -124,7 +124,7 @@ cwl14 WL14 VSS 1.27f
 cwl13 WL13 VSS 1.27f
 cwl12 WL12 VSS 1.27f
 chdr_b3 HDR_B3 VSS 1.20f
-cvvdd3 VVDD3 VSS 33.16f
+cvvdd3 VVDD3 VSS 15.40f
 .ends
 xshare1 WL15 WL14 WL13 WL12 HDR_B3 VVDD3 PCH_B SAE WEP DW1 DWB1 VDD VDDA VSS column_share
 xshare2 WL15 WL14 WL13 WL12 HDR_B3 VVDD3 PCH_B SAE WEP DW2 DWB2 VDD VDDA VSS column_share

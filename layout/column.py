@@ -160,9 +160,39 @@ for row in range(ROWS):
 
 ARRAY_TOP = ROWS * ROW_PITCH
 VVDD_X = [1.25, 1.70, CELL_WIDTH - 1.70, CELL_WIDTH - 1.25]
+# Segments 1 to 3 climb past the lower rows on third metal (1 and 2) and fourth metal (3), not
+# beside each other on second metal: there each rail carried 3.5 to 10 fF of its neighbour's
+# wake and sleep and the lateral wire to the VDDA and VSS tracks, which slowed the wake's tail.
+VVDD_METAL = [2, 3, 3, 4]
+VVDD_JOIN = -0.35
+
+
+def via_stack(x, y, high):
+    """Vias from first metal up to metal high on one spot, with pads of the least area between."""
+    pen.box("m1", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+    for level in range(1, high):
+        pen.box(f"via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if level > 1:
+            pen.box(f"m{level}", x - 0.1, y - 0.37, x + 0.1, y + 0.37)
+    pen.box("m2", x - 0.1, y - 0.37, x + 0.1, y + 0.37)
+
+
 for row in range(ROWS):
     segment = row // 4
-    track(f"VVDD{segment}", VVDD_X[segment], row * ROW_PITCH + 3.345, along_x=True)
+    y = row * ROW_PITCH + 3.345
+    if VVDD_METAL[segment] == 2:
+        track(f"VVDD{segment}", VVDD_X[segment], y, along_x=True)
+    else:
+        via_stack(VVDD_X[segment], y, VVDD_METAL[segment])
+for segment in (1, 2, 3):
+    x, metal = VVDD_X[segment], VVDD_METAL[segment]
+    tracks.setdefault((f"VVDD{segment}", x, 0.2), []).append(VVDD_JOIN)
+    for level in range(2, metal):
+        pen.box(f"via{level}", x - 0.095, VVDD_JOIN - 0.095, x + 0.095, VVDD_JOIN + 0.095)
+        if level > 2:
+            pen.box(f"m{level}", x - 0.1, VVDD_JOIN - 0.37, x + 0.1, VVDD_JOIN + 0.37)
+    top_row = 4 * segment + 3
+    pen.box(f"m{metal}", x - 0.1, VVDD_JOIN - 0.145, x + 0.1, top_row * ROW_PITCH + 3.345 + 0.37)
 
 
 # segment headers, drain on the segment's own track

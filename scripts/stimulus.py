@@ -191,6 +191,39 @@ def second_edge():
     return sequence
 
 
+def wake_race():
+    """From power-up with no initial state: the first write to each segment, a read of segment 3
+    on the edge on which segment 2 goes to sleep, and a read of segment 3 one edge after it."""
+    sequence = Sequence(10e-9)
+    data = {address: word(address, 0x5555) for address in range(16)}
+
+    def access(write, address, mark=0):
+        sequence.cycle(1, write, address, data[address] if write else 0, mark, 0 if write else data[address])
+
+    # VDD and VDDA ramp from 1 to 2 ns and VRET from 4 to 5 ns (in the deck); the clock runs with
+    # SLEEP high, and the first write's edge comes 23 ns after VRET is up
+    sequence.wait(3e-9)
+    sequence.cycle()
+    sequence.cycle()
+    sequence.set("SLEEP", 0)
+    # first write to each segment; segment 3's keep-alive expires on the tenth edge
+    for address in (12, 13, 0, 1, 2, 4, 8):
+        access(1, address, mark=address in (12, 0, 4, 8))
+    for edge in range(7):
+        access(0, edge % 3)
+    # segment 2 was last accessed eight edges ago, so it goes to sleep on this edge
+    access(0, 12, mark=1)
+    # segment 3 goes to sleep eight edges after that read, and segment 2 one edge before the
+    # read of word 13, dragging the sleeping VVDD3 with it
+    access(0, 0)
+    access(1, 9)
+    for edge in range(8):
+        access(0, edge % 3)
+    access(0, 13, mark=1)
+    sequence.cycle()
+    return sequence
+
+
 def model_read():
     # two idle cycles with SLEEP high, then word 15 read from its segment held in retention
     sequence = Sequence(10e-9)
@@ -209,5 +242,6 @@ if __name__ == "__main__":
                          (leak, "active idle then retention, clock stopped"),
                          (power, "each word written and read back at 100 MHz"),
                          (second_edge, "runt second edges into a write and a read"),
-                         (model_read, "one read of word 15 from retention, SLEEP high")):
+                         (model_read, "one read of word 15 from retention, SLEEP high"),
+                         (wake_race, "first writes from power-up and reads as a neighbour sleeps")):
         (folder / f"{build.__name__}.spice").write_text(build().text(title))

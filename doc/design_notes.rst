@@ -332,10 +332,9 @@ Every storage pair stays split by more than 99.7 % of its rail after the wake. T
 times are 40 to 60 ps longer than those of the bench with the 0.3 um switch and the first
 cell, and the two changes were not run apart.
 
-On the extracted column the rails are heavier than the 150 fF of this deck, and most of all
-the rail of segment 3, which carries about 530 fF of wire. In the ``access`` runs (extracted
-column) VVDD3 takes 735 ps at ss, 803 ps at fs and 563 ps at ff from HDR_B at 10 % to 90 % of
-VDD, and ctrl's wake delay is set for it (see ctrl).
+On the extracted column the rails are heavier than the 150 fF of this deck: segment 3 carries
+about 250 fF of wire across the 16 columns, and ctrl's wake delay is set for the extracted
+rails (see ctrl).
 
 Six hand runs of the earlier ``benches/decode.sp`` (ACT and the address from PWL edges) at
 ff, 85 C and 1.32 V with section mos_ff_mismatch and ``.option seed=1`` to 6 give a smallest gap of 14.9 ps on waking
@@ -872,10 +871,12 @@ SAE width stage keeps its width because it loads the replica output. The narrow 
 are 0.37 um long, which gives back the delay that the narrower devices and the lighter
 ``busy`` line lose.
 
-The segment rails differ by segment, since the rail of a far segment runs past the nearer
-rows to its header slices: VVDD0 carries 13.6 fF of wire a column, VVDD1 18.2 fF, VVDD2
-27.5 fF and VVDD3 33.2 fF, so segment 3 carries about 530 fF across the 16 columns on top
-of its cells. BL and BLB carry 28.7 and 28.3 fF and SO and SOB about 13 fF each.
+The rail of a far segment runs past the nearer rows to its header slices, on third or fourth
+metal above the array (see the column's layout). In the extraction of the column as drawn
+now (``signoff run signoff/column.toml --only drc,lvs,pex``, 2026-12-26) VVDD0 carries
+11.9 fF of wire a column, VVDD1 12.4 fF, VVDD2 15.3 fF and VVDD3 15.4 fF, so segment 3
+carries about 250 fF across the 16 columns on top of its cells; no two rails couple by more
+than 2.0 fF. BL and BLB carry 23.5 and 23.8 fF and SO and SOB 8.3 and 8.5 fF.
 
 With the column simulated from its extraction (capacitance only), ``signoff sim
 signoff/linebuf.toml access --corner C`` gives the figures below. The wake margin is the
@@ -1223,8 +1224,8 @@ precharge, sense amplifier and write driver, on lumped lines that carry the draw
 extracted wire on each net, and the floorplan wire of ``scripts/netlist_top.py`` is added on
 every line. PCH_B, SAE, WEP, WLEN, the selects and HDR_B3 therefore carry the loads of the
 macro, and VVDD3 wakes 64 cells through 16 header slices. The lumped capacitors come from the
-extraction at commit 8b20db0 and must be taken again when the column is redrawn. Left at the
-values of the previous drawing, they moved the split at tt by 5.3 mV.
+extraction of the column as drawn now (2026-12-26) and must be taken again when the column is
+redrawn. Left at the values of an earlier drawing, they once moved the split at tt by 5.3 mV.
 
 Row 15 of column 0 holds 0 and the other 15 rows hold 1, so every off pass gate on BLB pulls
 against the read. After an idle edge, word 15 is read twice. The first read wakes segment 3
@@ -1657,10 +1658,13 @@ Layer       Use
 Metal1      device wiring, the cell rails (VVDD, VDDA), WL, HDR_B, PCH_B, WEP, SAE and
             the tie rails, all of them from edge to edge
 Metal2      vertical tracks: BL and BLB at the edges, VSS in the middle of the array,
-            VVDD0 to VVDD3 and VDDA between them; in the periphery the local nets
-Metal3      VVDD0 to VVDD3 across the column at the headers
-Metal4      the SAE drop from the reset devices to the tail, and an idle mirror of it
-            on the SOB side
+            VDDA beside the bitlines, VVDD0 up to its rows, VVDD1 to VVDD3 from their
+            headers to the array's foot and as pads at their own rows; in the periphery
+            the local nets
+Metal3      VVDD0 to VVDD3 across the column at the headers; VVDD1 and VVDD2 up the
+            array from its foot to their rows
+Metal4      VVDD3 up the array from its foot to its rows; the SAE drop from the reset
+            devices to the tail, and an idle mirror of it on the SOB side
 ==========  ========================================================================
 
 Every port is labelled on metal in the top cell. WL, HDR_B, PCH_B, SAE, WEP, VDD, VDDA
@@ -1668,7 +1672,8 @@ and VSS run across the column, so the neighbours join. VDD is drawn in four rail
 in three, each across the column, and the configuration declares both as joined by the
 level above, where the rails are strapped at the array edge. Three abutted copies of the
 column (normal, mirrored, normal) were checked with the kit's ``run_drc.py`` (maximal rule
-set, no density) in a throwaway GDS outside the repository, with no error.
+set, no density) in a throwaway GDS outside the repository, with no error, last on
+2026-12-26 with VVDD1 to VVDD3 on third and fourth metal.
 
 Bitcell and bitlines
 --------------------

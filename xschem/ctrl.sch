@@ -231,7 +231,7 @@ C {lab_pin.sym} -700 10 0 1 {name=l95 lab=DWB15,DWB14,DWB13,DWB12,DWB11,DWB10,DW
 C {lab_pin.sym} -750 -50 0 0 {name=l96 lab=VDD}
 C {lab_pin.sym} -750 60 0 0 {name=l97 lab=VSS}
 T {wake delay} -1400 150 0 0 0.3 0.3 {}
-T {long gates set the time the header has to lift the segment rail before WLEN; the far segment carries about 530 fF of extracted wire} -1400 180 0 0 0.2 0.2 {}
+T {long gates set the time the header has to lift the segment rail before WLEN; the far segment carries about 250 fF of extracted wire} -1400 180 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -1300 250 0 0 {name=xwake1 wn=0.15u wp=0.22u l=0.37u}
 T {L 0.37 at the least width: the long gate sets the delay, and width would only add charge} -1340 295 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1340 250 0 0 {name=l1600 lab=busy}

@@ -68,8 +68,9 @@ save v(CLK) v(SLEEP) v(WE) v(A3) v(A2) v(A1) v(A0) v(mark) v(w15) v(w14) v(w13) 
 + v(xdut.WL15) v(xdut.WL14) v(xdut.WL13) v(xdut.WL12) v(xdut.WL11) v(xdut.WL10) v(xdut.WL9)
 + v(xdut.WL8) v(xdut.WL7) v(xdut.WL6) v(xdut.WL5) v(xdut.WL4) v(xdut.WL3) v(xdut.WL2) v(xdut.WL1)
 + v(xdut.WL0)
-* a 10 ps largest step: the margins stay within 2 ps when it is halved
-tran 10p 293n
+* a 20 ps largest step: in a copy of the first 53 ns at ss the first writes' margins moved by
+* under 2 ps from 20 to 10 ps and from 10 to 5 ps
+tran 20p 293n
 wrdata wake_race.txt v(CLK) v(SLEEP) v(WE) v(A3) v(A2) v(A1) v(A0) v(mark) v(w15) v(w14) v(w13)
 + v(w12) v(w11) v(w10) v(w9) v(w8) v(w7) v(w6) v(w5) v(w4) v(w3) v(w2) v(w1) v(w0) v(Q15) v(Q14)
 + v(Q13) v(Q12) v(Q11) v(Q10) v(Q9) v(Q8) v(Q7) v(Q6) v(Q5) v(Q4) v(Q3) v(Q2) v(Q1) v(Q0)

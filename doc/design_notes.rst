@@ -1254,6 +1254,46 @@ The figure agrees with the whole macro. At sf on commit 7aa4c3e, ``sense_timing`
 162.4 mV, and the access testbench's read of word 15 with SLEEP high read 161.6 mV when rerun
 at reltol 1e-4 with a 10 ps step (152.2 mV with its own tolerances).
 
+Wake race testbench
+-------------------
+
+``benches/wake_race.sp`` wakes segments where the wake is closest to losing its race with
+the wordline. It powers the macro up as the datasheet gives it (VDD and VDDA from 1 to 2 ns,
+VRET from 4 to 5 ns through 100 ohm, SLEEP high and CLK low), with no initial condition on
+any cell, so the cells that are never written sit near their balance point on the 0.65 V
+rail. keepalive is its routed netlist on the kit's standard-cell transistors, so each
+segment's expiry falls where the macro puts it. SLEEP falls with the clock running at
+100 MHz, and the writes of words 12, 13, 0, 1, 2, 4 and 8 follow, the first 23 ns after VRET
+is up; those of words 12, 0, 4 and 8 are each segment's first write. Seven reads of words 0
+to 2 let segment 3 sleep, and word 12 is read on the edge on which segment 2's keep-alive
+expires. After one more read, word 9 is written and eight reads follow, and word 13 is read
+on the edge after segment 2's expiry, from a VVDD3 that VVDD2's fall has coupled down.
+``post/wake_race.py`` takes each marked access's time from VVDD at 90 % of VDD to the
+wordline at 50 %, from whatever level the sleeping rail stands at, and counts the read bits
+that are wrong. The project row ``wake_race`` (at least 0 ps) holds the smallest of the six
+at tt, ss and ff with 1.32 V and -40 C, where the decode is fastest against a cold header.
+
+``signoff sim signoff/linebuf.toml wake_race --corner C --at vdd=1.32 --at temp=-40``,
+2026-12-26, extracted column, gives the margins below (ps), all with every read right.
+
+==========================================  ======  ======  ======
+Access                                      tt      ss      ff
+==========================================  ======  ======  ======
+first write to segment 3 (word 12)          85.3    335.8   233.4
+first write to segment 0 (word 0)           212.1   384.1   263.7
+first write to segment 1 (word 4)           138.0   389.0   264.5
+first write to segment 2 (word 8)           110.3   327.4   234.2
+word 12, on the edge segment 2 expires      244.0   254.7   226.8
+word 13, one edge after segment 2 expires   239.2   249.8   225.5
+==========================================  ======  ======  ======
+
+At tt the first write to segment 3 is the smallest: its never-written cells hold the rail's
+climb from 75 to 90 % of VDD to 391 ps, against 180 ps for a segment whose cells were written.
+
+A run takes 40 to 60 minutes. The largest step is 20 ps: in a copy of the first 53 ns at ss
+(the first writes to segments 3 and 2) the margins were 335.8 and 349.6 ps at 20 ps, 334.3 and
+348.5 ps at 10 ps, and 332.6 and 347.0 ps at 5 ps.
+
 Cost of the pattern testbench
 -----------------------------
 
@@ -1307,6 +1347,36 @@ resized. The project row ``macro_retention_current`` holds the total at ff to 1.
 
 Design failures
 ---------------
+
+**The wake race was lost at 1.32 V and -40 C.** No testbench woke a segment from power-up
+with cells never written, or as its neighbour went to sleep: every macro testbench started
+from an initial condition, and the access testbench read only after 25 ns of settled
+retention. ``wake_race`` on the earlier column at ss, 1.32 V and -40 C gave -236.5 ps on the
+first write to segment 3, -69.7 ps to segment 1 and -262.1 ps to segment 2, and -39.3 ps on
+the read of word 13 one edge after segment 2's expiry, from VVDD3 at 0.585 V (2026-12-26,
+extracted column). There were three causes. VVDD2 and VVDD3 ran side by side on second
+metal for some 50 um, and VVDD3 carried 33.2 fF of wire a column, 17.9 fF of it to VDDA and
+10.3 fF to VVDD2, so the header's tail from 75 to 90 % of VDD took 680 to 720 ps at ss.
+Segment 2's fall to VRET coupled the sleeping VVDD3 down. And never-written cells near their
+balance point draw current through both inverters while the rail climbs. Three levers were
+measured at ss on a copy of the first 53 ns of the testbench (the first writes to segments 3
+and 2, -238.6 and -238.9 ps):
+
+* header slices 1.5 times wider (0.225 um) in the extracted netlist: -211.1 and -216.4 ps,
+  while a wider slice leaks more in retention (a DC run of one device at ff, 85 C: 1.02 nA
+  off at 0.30 um against 0.44 nA at 0.15 um);
+* a header of two 0.6 um devices in series: a DC run of one device gave 0.70 nA off at ff,
+  85 C against 0.44 nA for the slice, and 50.7 uA on at ss, -40 C against 38.6 uA (rail at
+  0.9 V), no better a ratio of on to off current than the minimum slice, so it was not
+  simulated in the macro;
+* the capacitance of VVDD2 and VVDD3 to the fixed rails scaled by 0.4 and their coupling set
+  to 1 fF in the extracted netlist: +99.1 and +454.0 ps.
+
+The third was built. VVDD1 to VVDD3 leave second metal at the foot of the array and climb on
+third (VVDD1, VVDD2) and fourth metal (VVDD3) to pads at their own rows. In the extraction
+VVDD3 carries 15.4 fF and VVDD2 15.3 fF, and no two rails couple by more than 2.0 fF. The
+same copy then gave +334.3 and +348.5 ps, and the testbench itself the margins of the table
+under the wake race testbench.
 
 **The segment woke at the start of the sense timing testbench.** From ``uic`` the inner
 nodes of the segment controls start at 0 V, so HDR_B3 fell for 0.3 ns. VVDD3 rose to 0.80 V and
@@ -1399,10 +1469,9 @@ except the one-cell retention split, which the specification states at ff and 1.
 reads 52.5 % at ff, 1.08 V and 60.6 % at tt, 1.08 V, 85 C, because the active-idle current
 falls with VDD while the current at 0.65 V does not, and it stays on the pending list.
 
-The wake margin at ss, 1.32 V and -40 C is the smallest of all runs. It meets the row but
-falls short of the 150 ps that the plan aims at, because the decode and the wordline speed
-up with VDD while the header has to lift the rail further from 0.65 V at a low hole
-mobility, so the margin at this crossing sets the next wake-delay change.
+The wake at 1.32 V and -40 C is the closest race of all, because the decode and the wordline
+speed up with VDD while the header has to lift the rail further from 0.65 V. It has its own
+testbench and row (see the wake race testbench under the testbenches of the whole macro).
 
 After the changes for the power row (the lighter WEP and dout drivers, the bitline isolation
 and the lighter precharge and resets), the testbenches of the changed blocks were run again at
@@ -1420,7 +1489,10 @@ bitline_split          >= 100 mV       577.6            485.7            391.3
 =====================  ==============  ===============  ===============  ===============
 
 The access, decode, one-cell leakage and SNM testbenches were not rerun at the crossings after
-these changes.
+these changes. After the segment rails moved to third and fourth metal (2026-12-26), ``access``
+was run at ss, 1.08 V and 85 C, the crossing closest to the access limit: 3.479 ns of read
+access, 630.5 ps of wake margin, 200.7 mV of split at SAE, 614.7 ps of sense hold and no read
+error (extracted column).
 
 The replica's MIM was run at its cap corner against the opposite MOS corner by copies of the
 ``access`` deck with the cornerCAP section edited. With the slow MOS corner and the smallest

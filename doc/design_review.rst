@@ -378,3 +378,8 @@ on the extracted column, 2026-12-25, unless the row names the CI run.
      - Inputs must not change while CLK is high; the traffic is each word written and read
        back in turn.
      - No run; ``doc/datasheet.md`` only.
+   * - A segment's first write after power-up, and a read as its neighbour sleeps, lost the
+       wake race at 1.32 V, -40 C.
+     - moderate
+     - VVDD1 to VVDD3 climb the array on upper metal.
+     - ``wake_race``: 85.3, 249.8, 225.5 ps (tt, ss, ff).

@@ -1586,8 +1586,8 @@ shared last-access register in keepalive (alone)        -2.5        not built (h
 
 With every built lever the power row reads 0.2942 mW at tt, keepalive 0.0334 mW of it (CI run
 at 2d8b974), met against the specification's 0.3 mW. The project's ``power_budget`` of
-0.27 mW is missed by 24 uW after these attempts and stays on the pending list with that
-figure. What remains is mostly line charge: the write bitlines (about 40 uW of the
+0.27 mW is missed by 24 uW after these attempts and stays on the pending list. With the
+segment rails on third and fourth metal it reads 0.2935 mW (CI run at 2c7d28a). What remains is mostly line charge: the write bitlines (about 40 uW of the
 precharge's 60.6 uW), ctrl's lines across the columns (the final drivers of WEP, SAE, PCH_B
 and ACT) and keepalive's flops and clock gates, which are near the floor of the kit's cells.
 Only shorter lines, from a denser cell or a smaller array pitch, would cut the first two. The

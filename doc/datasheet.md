@@ -62,23 +62,24 @@ VDD, and Q0 rises after SAE.
 
 ### Timing
 
-CI run at 2d8b974, access testbench, extracted column and schematic periphery. Access time
+CI run at 2c7d28a, access testbench, extracted column and schematic periphery. Access time
 runs from CLK at 50 % to the last Q bit within 10 % of its rail, reading a segment held in
 retention while Q holds the inverse word, the worse of SLEEP high and low.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
-| Read access from retention (ns) | 2.174 | 3.205 | 1.691 | 2.569 | 2.824 | <= 4.0 |
-| VVDD at 90 % before the wordline at 50 % (ps) | 172.4 | 196.3 | 159.9 | 294.2 | 221.8 | >= 0 |
-| Bitline split when SAE rises (mV) | 227.1 | 191.0 | 240.5 | 168.1 | 213.8 | |
-| Q settled before SAE falls (ps) | 447.6 | 365.7 | 457.9 | 377.6 | 551.6 | |
+| Read access from retention (ns) | 2.172 | 3.206 | 1.691 | 2.569 | 2.825 | <= 4.0 |
+| VVDD at 90 % before the wordline at 50 % (ps) | 402.2 | 469.5 | 362.1 | 487.2 | 522.9 | >= 0 |
+| Bitline split when SAE rises (mV) | 226.1 | 191.7 | 236.3 | 167.3 | 213.5 | |
+| Q settled before SAE falls (ps) | 441.9 | 364.6 | 457.2 | 376.1 | 550.0 | |
 
 The split above is taken on the bitlines. Behind its isolation switches the input pair sees
 about half of it when SAE reaches mid-rail (113.4 of 227.1 mV in the worst column at tt, a hand
-copy of the access testbench), and its offset is about half of what it was without them.
+copy of the access testbench at 2d8b974), and its offset is about half of what it was without
+them.
 
 The cycle time is 10 ns (100 MHz), at which the pattern testbench writes and reads 512 bits
-through retention with no error at all five corners (CI run at 2d8b974). A runt second CLK
+through retention with no error at all five corners (CI run at 2c7d28a). A runt second CLK
 rise 0.8 ns into an access leaves the array and Q as after one access (second_edge testbench,
 64 bits at five corners).
 
@@ -89,13 +90,18 @@ before VRET, because the array's n-wells and the headers are fed from VDDA and V
 otherwise forward-bias the pull-up PMOS junctions. After
 power-up every wordline is low, the precharge is on, and every header is off with its
 retention PMOS on (powerup testbench, five corners). SLEEP is released with the clock running.
+The first access to a segment after power-up wakes it in time although its cells were never
+written: at 1.32 V and -40 C, where the wake is closest, VVDD reaches 90 % of VDD 85.3 ps (tt),
+249.8 ps (ss) and 225.5 ps (ff) ahead of the wordline at worst over the first write to each
+segment and reads of a segment as its neighbour goes to sleep (wake_race testbench, CI run at
+2c7d28a, extracted column).
 
 Before a frame gap the last access completes, SLEEP is raised, and the clock may stop. SLEEP
 clears the keep-alive counters, so every header turns off and the four rails settle to VRET
-within 50 mV. VRET must then sink the charge of the rails that go to sleep: 1.17 pC with a
-0.54 mA peak at tt and 1.43 pC with a 0.84 mA peak at ff when four awake segments go to sleep
+within 50 mV. VRET must then sink the charge of the rails that go to sleep: 1.00 pC with a
+0.52 mA peak at tt and 1.23 pC with a 0.81 mA peak at ff when four awake segments go to sleep
 together, through the 100 Ohm source impedance of the testbenches (leak testbench, CI run at
-2d8b974). A regulator that only sources current cannot hold VRET.
+2c7d28a). A regulator that only sources current cannot hold VRET.
 
 On wake-up SLEEP falls and each access wakes its own segment within the same cycle. SLEEP is
 asynchronous. A release close to a CLK rise with CE high may lose that edge's keep-alive
@@ -107,15 +113,16 @@ clock stopped, the counters freeze and the segments awake at that moment stay aw
 ## Power and leakage
 
 Power at 100 MHz with SLEEP low, each of the 16 words written and read back in turn, with
-0x5555 and 0xAAAA on alternate words, and 10 fF on each Q, is 0.2942 mW at tt for VDD, VDDA,
-VRET and the keep-alive controller (`signoff sim signoff/linebuf.toml power --corner tt`,
-2026-12-25, extracted column, the keep-alive controller as routed on the kit's standard-cell
+0x5555 and 0xAAAA on alternate words, and 10 fF on each Q, is 0.2935 mW at tt for VDD, VDDA,
+VRET and the keep-alive controller (`signoff sim signoff/linebuf.toml power --corner tt`, CI
+run at 2c7d28a, extracted column, the keep-alive controller as routed on the kit's standard-cell
 transistors). The limit is 0.3 mW.
 The controller's counters are clock-gated, so a segment that is neither accessed nor counting
 down takes no clock edge.
 
-A copy of the same testbench with a zero-volt source in series with each group's supply gives
-the share of each block, averaged over the 320 ns window:
+A copy of the same testbench at 2d8b974, when the whole came to 0.2942 mW, with a zero-volt
+source in series with each group's supply gives the share of each block, averaged over the
+320 ns window:
 
 | Supply and block | uW at tt |
 |---|---|
@@ -151,14 +158,14 @@ AWAKE must rise before the select of the access falls, 4.666 ns after CLK at the
 ss, and the bound keeps 0.5 ns of that.
 
 Supply currents with the clock stopped, the array holding a checkerboard (leak testbench, CI
-run at 2d8b974, extracted column, keep-alive controller co-simulated and not counted):
+run at 2c7d28a, extracted column, keep-alive controller co-simulated and not counted):
 
 | Supply (uA) | tt awake | tt retention | ff awake | ff retention |
 |---|---|---|---|---|
-| VDD (bitlines and periphery) | 0.148 | 0.088 | 1.264 | 1.254 |
-| VDDA (headers and n-wells) | 0.008 | 0.0003 | 0.500 | 0.029 |
+| VDD (bitlines and periphery) | 0.148 | 0.087 | 1.264 | 1.254 |
+| VDDA (headers and n-wells) | 0.008 | 0.0001 | 0.500 | 0.029 |
 | VRET | -0.0001 | 0.002 | -0.010 | 0.147 |
-| Total | 0.156 | 0.090 | 1.764 | 1.430 |
+| Total | 0.156 | 0.090 | 1.764 | 1.431 |
 
 The retention ratio, the VDDA plus VRET current in retention over the same sum awake, is
 35.2 % at ff against a limit of 45 %. Most of the total in retention is drawn from VDD by the
@@ -167,16 +174,16 @@ precharged bitlines and the periphery, which the segmented supply does not reach
 ## Margins over corners and mismatch
 
 Mean minus 3 sigma over fixed-seed mismatch samples unless noted. SNM and write trip are from
-the bitcell schematic, the others from the extracted column. CI run at 2d8b974.
+the bitcell schematic, the others from the extracted column. CI run at 2c7d28a.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
 | Read SNM at 1.08 V, 100 samples (mV) | 210.1 | 230.3 | 180.5 | 238.4 | 175.5 | >= 100 |
 | Read SNM, cell rail at 90 % of 1.08 V (mV) | 142.1 | 149.9 | 121.2 | 166.3 | 113.9 | |
 | Hold SNM at 0.65 V, 100 samples (mV) | 216.1 | 218.4 | 216.2 | 264.1 | 181.3 | >= 80 |
-| Write window left after the far cell flips, 50 samples (%) | 50.5 | 51.4 | 46.5 | 44.1 | 51.6 | |
+| Write window left after the far cell flips, 50 samples (%) | 50.7 | 51.5 | 46.8 | 44.5 | 51.8 | |
 | Static write trip, 50 samples (mV) | 159.3 | 97.3 | 231.7 | 85.4 | 182.5 | |
-| Sense amplifier offset sigma, 50 samples (mV) | 6.17 | 6.16 | 6.55 | 6.20 | 6.40 | <= 10 (stretch) |
+| Sense amplifier offset sigma, 50 samples (mV) | 6.17 | 6.27 | 6.60 | 6.28 | 6.40 | <= 10 (stretch) |
 
 The offset is taken with the bitlines ramped slowly, so it is referred to the split on the
 bitlines at SAE, the same split as the timing table's.
@@ -196,24 +203,24 @@ taken from a read of the whole macro from retention. It combines the sense ampli
 the precharge leaves on the lines (an estimate from .noise, since ngspice's devices are silent
 in transient) into a failure probability per bit and for the 256-bit array.
 
-CI run at 2d8b974, model testbench, extracted column:
+CI run at 2c7d28a, model testbench, extracted column:
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Wordline 50 % to SAE 50 % (ps) | 145.8 | 244.7 | 98.7 | 177.5 | 183.7 |
 | Wordline 10-90 % rise (ps) | 91.0 | 121.0 | 75.2 | 96.9 | 116.3 |
-| Bitline capacitance, BL (fF) | 36.2 | 36.4 | 36.1 | 36.3 | 36.3 |
-| Read current, wordline and line at VDD (uA) | 65.1 | 36.8 | 92.8 | 43.3 | 52.2 |
-| Bitline split, model (mV) | 210.3 | 197.7 | 207.8 | 167.2 | 212.3 |
-| Bitline split, extracted column in the same read (mV) | 226.1 | 211.1 | 223.4 | 178.2 | 229.7 |
-| Model error (%) | 8.7 | 8.1 | 8.8 | 8.1 | 9.2 |
-| Offset mean and sigma (mV) | -2.6, 6.1 | -3.3, 5.1 | -1.9, 6.8 | -3.2, 5.6 | -2.2, 6.4 |
-| Cell-current sigma at the split (mV) | 7.8 | 10.2 | 6.1 | 8.2 | 8.2 |
+| Bitline capacitance, BL (fF) | 36.5 | 36.6 | 36.3 | 36.5 | 36.6 |
+| Read current, wordline and line at VDD (uA) | 66.3 | 38.0 | 93.9 | 44.0 | 53.3 |
+| Bitline split, model (mV) | 211.6 | 201.6 | 207.9 | 168.3 | 214.4 |
+| Bitline split, extracted column in the same read (mV) | 225.5 | 213.3 | 221.1 | 177.7 | 230.1 |
+| Model error (%) | 9.3 | 8.4 | 9.6 | 8.6 | 9.5 |
+| Offset mean and sigma (mV) | -2.7, 6.1 | -3.3, 5.1 | -1.9, 6.8 | -3.2, 5.6 | -2.2, 6.4 |
+| Cell-current sigma at the split (mV) | 8.0 | 10.8 | 6.2 | 8.4 | 8.5 |
 | kT/C noise (mV rms) | 0.74 | 0.65 | 0.81 | 0.65 | 0.81 |
-| Split over total sigma | 21.1 | 17.3 | 22.6 | 16.9 | 20.3 |
-| Read-failure probability of the array | 1.1e-94 | 1.3e-62 | 1.9e-109 | 9.9e-60 | 4.3e-88 |
+| Split over total sigma | 20.9 | 16.8 | 22.5 | 16.7 | 20.1 |
+| Read-failure probability of the array | 1.2e-93 | 5.5e-60 | 4.2e-109 | 8.7e-59 | 1.1e-86 |
 
-The model reads about 8 to 9 % below the transistors since the sense amplifier's input pair
+The model reads about 8 to 10 % below the transistors since the sense amplifier's input pair
 was isolated from the bitlines, against 4 to 6 % above before. It leaves out the pair's gate
 charge, which the lines no longer lose after SAE, so its error has changed sign. The model
 takes the split on the bitlines, while the isolated pair sees about half of it at SAE, with
@@ -232,9 +239,9 @@ The column is the one drawn block: 16 bitcells, four header slices, the precharg
 amplifier and the write driver in 4.67 um by 108.65 um (507.4 um2), drawn by
 `layout/column.py` from the kit's PCells. The sense amplifier's input pair and latch pairs are
 stacked in ABBA order with end dummies. Most of the column is drawn once and mirrored about
-its centre line, so BL and BLB carry 36.2 and 36.2 fF (model testbench at tt, CI run at
-2d8b974). It passes the kit's DRC deck with no violation and LVS against its schematic
-(`signoff run signoff/column.toml`, CI run at 2d8b974). The 16 columns take 8118 um2. The periphery (control, decoders, segment control, output latches and the
+its centre line, so BL and BLB carry 36.5 and 36.6 fF (model testbench at tt, CI run at
+2c7d28a). It passes the kit's DRC deck with no violation and LVS against its schematic
+(`signoff run signoff/column.toml`, CI run at 2c7d28a). The 16 columns take 8118 um2. The periphery (control, decoders, segment control, output latches and the
 keep-alive controller) is not drawn with the column, so the macro's area is not given. The
 keep-alive controller alone is placed and routed by the stock flow in 1575 um2 of cells at
 37 % utilization.

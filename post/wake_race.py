@@ -5,7 +5,7 @@ sleeping rail stands at; and the bits of each marked read that do not match the 
 import argparse
 import sys
 
-from waves import WaveError, Waves, data_file, supply
+from waves import WaveError, Waves, data_file, marked_accesses, supply
 
 BITS, WORDS, SEGMENTS = 16, 16, 4
 NAMES = (["clk", "sleep", "we", "a3", "a2", "a1", "a0", "mark"]
@@ -17,20 +17,9 @@ NAMES = (["clk", "sleep", "we", "a3", "a2", "a1", "a0", "mark"]
 
 def measure(waves, vdd):
     half = vdd / 2
-    edges = waves.crossings("clk", half)
-    marked = [index for index, edge in enumerate(edges) if waves.at("mark", edge) > half]
-    if not marked:
-        raise WaveError("no marked access in the run")
-
     results = []
-    for index in marked:
-        edge = edges[index]
-        if index + 1 >= len(edges):
-            raise WaveError(f"the access at {edge:.4g} s has no following edge")
-        stop = edges[index + 1]
-        address = sum((waves.at(f"a{bit}", edge) > half) << bit for bit in range(4))
+    for edge, stop, address, write in marked_accesses(waves, vdd):
         segment = address // (WORDS // SEGMENTS)
-        write = waves.at("we", edge) > half
 
         # the segment must be asleep: its header off and its rail below the 90 % mark
         rail, gate = waves.at(f"vvdd{segment}", edge), waves.at(f"hdr_b{segment}", edge)

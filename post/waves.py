@@ -80,6 +80,24 @@ class Waves:
         return float(found[0])
 
 
+def marked_accesses(waves, vdd):
+    """Each access that the run marks: its CLK edge, the next edge, its address and whether it
+    writes, all read at the edge."""
+    half = vdd / 2
+    edges = waves.crossings("clk", half)
+    marked = [index for index, edge in enumerate(edges) if waves.at("mark", edge) > half]
+    if not marked:
+        raise WaveError("no marked access in the run")
+    accesses = []
+    for index in marked:
+        edge = edges[index]
+        if index + 1 >= len(edges):
+            raise WaveError(f"the access at {edge:.4g} s has no following edge")
+        address = sum((waves.at(f"a{bit}", edge) > half) << bit for bit in range(4))
+        accesses.append((edge, edges[index + 1], address, waves.at("we", edge) > half))
+    return accesses
+
+
 def supply(name, given):
     """A supply level from the command line, else from signoff's environment."""
     if given is not None:

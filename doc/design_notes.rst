@@ -1287,8 +1287,8 @@ word 12, on the edge segment 2 expires      244.0   254.7   226.8
 word 13, one edge after segment 2 expires   239.2   249.8   225.5
 ==========================================  ======  ======  ======
 
-At tt the first write to segment 3 is the smallest: its never-written cells hold the rail's
-climb from 75 to 90 % of VDD to 391 ps, against 180 ps for a segment whose cells were written.
+At tt the first write to segment 3 is the smallest. Its rail took 391 ps from 75 to 90 % of
+VDD, against 179 ps on the later read of word 12, once the segment's cells had been written.
 
 A run takes 40 to 60 minutes. The largest step is 20 ps: in a copy of the first 53 ns at ss
 (the first writes to segments 3 and 2) the margins were 335.8 and 349.6 ps at 20 ps, 334.3 and
@@ -1356,7 +1356,8 @@ first write to segment 3, -69.7 ps to segment 1 and -262.1 ps to segment 2, and 
 the read of word 13 one edge after segment 2's expiry, from VVDD3 at 0.585 V (2026-12-26,
 extracted column). There were three causes. VVDD2 and VVDD3 ran side by side on second
 metal for some 50 um, and VVDD3 carried 33.2 fF of wire a column, 17.9 fF of it to VDDA and
-10.3 fF to VVDD2, so the header's tail from 75 to 90 % of VDD took 680 to 720 ps at ss.
+10.3 fF to VVDD2, so the rail took 520 to 720 ps from 75 to 90 % of VDD on the first writes
+at ss.
 Segment 2's fall to VRET coupled the sleeping VVDD3 down. And never-written cells near their
 balance point draw current through both inverters while the rail climbs. Three levers were
 measured at ss on a copy of the first 53 ns of the testbench (the first writes to segments 3
@@ -1587,7 +1588,8 @@ shared last-access register in keepalive (alone)        -2.5        not built (h
 With every built lever the power row reads 0.2942 mW at tt, keepalive 0.0334 mW of it (CI run
 at 2d8b974), met against the specification's 0.3 mW. The project's ``power_budget`` of
 0.27 mW is missed by 24 uW after these attempts and stays on the pending list. With the
-segment rails on third and fourth metal it reads 0.2935 mW (CI run at 2c7d28a). What remains is mostly line charge: the write bitlines (about 40 uW of the
+segment rails on third and fourth metal it reads 0.2935 mW (CI run at 2c7d28a). What remains
+is mostly line charge: the write bitlines (about 40 uW of the
 precharge's 60.6 uW), ctrl's lines across the columns (the final drivers of WEP, SAE, PCH_B
 and ACT) and keepalive's flops and clock gates, which are near the floor of the kit's cells.
 Only shorter lines, from a denser cell or a smaller array pitch, would cut the first two. The

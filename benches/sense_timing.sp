@@ -99,8 +99,8 @@ cq Q VSS 10f
 * columns 1 to 15 as their segment 3 rows, header slice and periphery on lumped lines. The
 * capacitors are the drawn column's extracted wire on each net with its couplings taken to
 * VSS, from signoff's extraction of the column with VVDD1 to VVDD3 on third and fourth metal
-* over the array (2026-12-26), and must be taken again when the column is redrawn. The rows of segments 0 to 2 would only add pass-gate junctions
-* to BL and BLB.
+* over the array (2026-12-26), and must be taken again when the column is redrawn. The rows
+* of segments 0 to 2 would only add pass-gate junctions to BL and BLB.
 .subckt column_share WL15 WL14 WL13 WL12 HDR_B3 VVDD3 PCH_B SAE WEP DW DWB VDD VDDA VSS
 xcell12 BL BLB WL12 VVDD3 VDDA VSS bitcell
 xcell13 BL BLB WL13 VVDD3 VDDA VSS bitcell
